@@ -1,0 +1,37 @@
+# velgain VGA: typical-corner benches, tests and sign-off
+
+PYTHON ?= python3
+CONFIG := signoff/vga.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := gain ac_max offset hd3 power noise tran loop startup
+STAMP := build/.python-packages
+
+.PHONY: all test signoff gmid law clean
+
+all: $(STAMP)
+	@mkdir -p build/typical
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench (tt)"; \
+	  signoff sim $(CONFIG) $$bench --corner tt > build/typical/$$bench.log 2>&1; status=$$?; \
+	  grep -E '^[a-z_0-9]+ tt:' build/typical/$$bench.log || tail -5 build/typical/$$bench.log; \
+	  [ $$status -eq 0 ] || echo "signoff sim $$bench exited with $$status"; \
+	done
+	$(PYTHON) scripts/report.py --typical --plot build/gain_vs_vctrl_tt.png
+
+test: $(STAMP)
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+gmid: $(STAMP)
+	$(PYTHON) scripts/gmid.py --out build/gmid
+
+law: $(STAMP)
+	$(PYTHON) scripts/law_sweep.py
+
+$(STAMP): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
+clean:
+	rm -rf build

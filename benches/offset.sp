@@ -1,0 +1,29 @@
+VGA residual output offset at maximum gain, loop closed, no signal
+.include ../circuits/vga.spice
+.include fixture.spice
+
+Vdd vdd 0 {vdd}
+Iref vdd ibias 10u
+Vctl ctl 0 1.0
+Rctl ctl vctrl 10k
+Rsp vcmo inp 500
+Rsn vcmo inn 500
+Xvga inp inn outp outn vctrl ibias vcmo vdd 0 vga
+Xload outp outn 0 vga_load
+
+.control
+set num_threads=1
+op
+let cap_gate_na = @n.xvga.xdcoc.xci.nsg13_hv_nmos[ige] * 1e9
+echo "integrating capacitor gate current (nA, at the operating point) = $&cap_gate_na"
+tran 2u 1m
+let vout = v(outp) - v(outn)
+let vcdiff = v(xvga.vc) - v(xvga.vcref)
+meas tran vout_avg avg vout from=0.9m to=1m
+meas tran vc_vcref avg vcdiff from=0.9m to=1m
+let vos_mv = abs(vout_avg) * 1000
+let vc_vcref_mv = vc_vcref * 1000
+echo "vos_mv = $&vos_mv"
+echo "vc_vcref_mv = $&vc_vcref_mv"
+.endc
+.end

@@ -1,0 +1,92 @@
+* vga_bias: reference distribution, T/R tail current and common-mode references
+.include vga_ota.spice
+
+.subckt vga_bias ibias vbn vbna vbgen vbota vcref vcmo vcmi trs_out trs_in cmb_out cmb_in vdd vss
+
+* reference diode, also the vbgen unit
+XMREF ibias vbgen vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRG ibias vbgen vss rsil w=1u l=1u b=0
+* gate strap, no DC current
+
+* PMOS reference, 2.5 uA
+XNP pref vbgen vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPR pref pref vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* L 2 um for output resistance across the copies
+XPA va pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPB gb pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPT ts pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPI vbn pref vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* returns twice the 1.25 uA that XPB puts into the resistor
+XPN vbna pref vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1 ad=1.63p as=1.63p pd=10.28u ps=10.28u
+* 3 uA for the vbna diode
+
+* dVgs pair at 1:8 current density, 1.25 uA each
+XMA va va vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* gm/ID 24 at 1.25 uA, 27 C: weak inversion
+XMB gb gb nr vss sg13_lv_nmos w=32u l=1u ng=8 ad=4.64p as=5.8p pd=4.64u ps=5.8u
+XRT nr vss vss rsil w=1u l=1465u b=0
+* dVgs 64 mV over 10.3 kohm gives 6.25 uA at 27 C
+
+* T/R servo: holds the XMB gate at the XMA gate, so nr sits at dVgs
+XS1 sd va ts vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XS2 trs_out gb ts vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XS3 sd sd vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XS4 trs_out sd vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XCS trs_out vss cap_cmim w=20u l=20u
+* dominant pole of the servo
+XMX px trs_in nr vss sg13_lv_nmos w=16u l=1u ng=4 ad=2.32p as=2.9p pd=2.32u ps=2.9u
+* follower into nr; weak inversion keeps its gate under the servo output ceiling (va + Vsg) at ff, 85 C
+XPD px px vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPX vbn px vdd vdd sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* twice the current that XMX adds to the resistor
+
+* vbn diode, 12.5 uA
+XNB vbn vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* vbna diode, 3 uA
+XNA vbna vbna vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* vbota, two stacked divisions
+XO1 pd vbgen o1 vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XO2 o1 vbgen vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* about 0.3 uA
+XOP pd pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XOQ1 q1 pd vdd vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XOQ2 q2 pd q1 vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XOQ3 vbota pd q2 vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* weak-inversion stack, 1/96 of the diode
+XNO vbota vbota vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* replica load at 1/6 of a stage side
+XRR1 vdd r1 vss rsil w=1u l=760u b=0
+XRR2 r1 r2 vss rsil w=1u l=760u b=0
+XRR3 r2 r3 vss rsil w=1u l=760u b=0
+XRR4 r3 r4 vss rsil w=1u l=760u b=0
+XRR5 r4 r5 vss rsil w=1u l=760u b=0
+XRR6 r5 vcmi vss rsil w=1u l=760u b=0
+XRP vcmi vcmi rs vss sg13_lv_nmos w=12u l=0.3u ng=2 ad=1.74p as=2.04p pd=1.2u ps=1.4u
+* pair replica at the stage current density, so the tail sees the stage source voltage
+XRT rs vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRA1 vcmi vbna ra1 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRA2 ra1 vbna ra2 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRA3 ra2 vbna vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 1 uA, the auxiliary share of a side
+
+* vcmo buffer, two stages
+XB1 bo vcmi bt vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XB2 bm cmb_in bt vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XB3 bm bm vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XB4 bo bm vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XBT bt vbna vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XBP cmb_out bo vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=1.7p pd=1.0u ps=1.2u
+XBS cmb_out vbna vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XBC bo bz cap_cmim w=30u l=30u
+XBZ bz cmb_out vss rsil w=1u l=1400u b=0
+* Miller capacitor 1.35 pF with a 10 kohm zero resistor
+XBR cmb_out vcmo vss rsil w=2u l=140u b=0
+* 500 ohm isolates the load capacitance from the loop
+
+* vcref from the offset OTA replica
+XREF vcmi vcmi vcref vcref vbota vdd vss vga_ota
+
+.ends vga_bias
