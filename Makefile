@@ -6,13 +6,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := gain ac_max offset hd3 power noise tran loop startup
 STAMP := build/.python-packages
 
-.PHONY: all test signoff gmid law clean
+.PHONY: all test gmid law crossings clean
 
 all: $(STAMP)
 	@mkdir -p build/typical
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench (tt)"; \
-	  signoff sim $(CONFIG) $$bench --corner tt > build/typical/$$bench.log 2>&1; status=$$?; \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/typical/$$bench.log 2>&1; status=$$?; \
 	  grep -E '^[a-z_0-9]+ tt:' build/typical/$$bench.log || tail -5 build/typical/$$bench.log; \
 	  [ $$status -eq 0 ] || echo "signoff sim $$bench exited with $$status"; \
 	done
@@ -27,6 +27,15 @@ gmid: $(STAMP)
 
 law: $(STAMP)
 	$(PYTHON) scripts/law_sweep.py
+
+# once outside CI: the shortest benches at the crossings of the specification's ranges
+CROSSINGS := ss_hot_low_rwcs ff_hot_low ss_cold_low_pbcs ff_hot_high_pwcs tt_cm_low tt_cm_high
+crossings: $(STAMP)
+	@mkdir -p build/crossings
+	@for bench in gain hd3 offset; do for corner in $(CROSSINGS); do \
+	  signoff sim crossings/vga_crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1; \
+	  grep -E '^[a-z_0-9]+ [a-z_]+:' build/crossings/$$bench.$$corner.log || tail -3 build/crossings/$$bench.$$corner.log; \
+	done; done
 
 $(STAMP): requirements.txt
 	@mkdir -p build

@@ -2,12 +2,13 @@ VGA HD3 at 300 mVpp differential output, 1 MHz, at the gain ends and between the
 .include ../circuits/vga.spice
 .include fixture.spice
 
+.param cmshift=0
 Vdd vdd 0 {vdd}
 Iref vdd ibias 10u
 Vctl ctl 0 1.0
 Rctl ctl vctrl 10k
-Vsp srcp vcmo dc 0 ac 0.5 sin(0 1m 1meg)
-Vsn srcn vcmo dc 0 ac 0.5 180 sin(0 -1m 1meg)
+Vsp srcp vcmo dc {cmshift} ac 0.5 sin(0 1m 1meg)
+Vsn srcn vcmo dc {cmshift} ac 0.5 180 sin(0 -1m 1meg)
 Rsp srcp inp 500
 Rsn srcn inn 500
 Xvga inp inn outp outn vctrl ibias vcmo vdd 0 vga

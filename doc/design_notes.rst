@@ -112,6 +112,16 @@ Law too flat at the top (three recorded attempts)
   miss (see the pending list). A law made of ratios of one resistor type and one reference, with the top knee
   referred to a replica of itself, is the next step.
 
+MD partly on at minimum gain at fast_hot
+  At fast_hot the shaped current at vctrl 0.2 V is 0.8 of the RD current (0.4 at slow_cold, 0.7 at tt), because
+  the squarer's moderate-inversion tail grows with temperature. The servo amplifier has a gain of only about 30,
+  so with 8 mV at its input it leaves vg at 0.61 V and MD carries 0.3 uA in the replica. MD's share of the stage
+  degeneration current reaches 20 to 27% at the peaks, and HD3 at minimum gain is -33.8 dBc there. Lengthening
+  the servo's output mirrors to 8 and 12 um raised its gain enough to rail vg at tt, but moved the mirror poles
+  down and cut the phase margin at vctrl 0.4 V from 67 to 44 degrees, so that change was not kept. A pedestal
+  current from the master with the squarer's origin pushed out of its tail, searched over all three corners at
+  once, did not bring the worst corner under 4 dB of error in the time given to it.
+
 Equation-level law sweep
   scripts/law_sweep.py models the Taylor cell and its knee with ideal square laws, before any sizing. It prints
   1.110 dB of dB-linearity error with the knee (span 40.9 dB, maximum 41.5 dB) and 2.728 dB without it. It does
@@ -132,3 +142,70 @@ Parameters in control blocks
 
 Include of the OTA
   vga_dcoc used vga_ota without including its file, which only worked while another file had included it first.
+
+Crossings
+---------
+
+The gain, hd3 and offset benches were run once at the crossings of the specification's ranges with
+``make crossings`` (configuration crossings/vga_crossings.toml, schematic netlists, no mismatch). Rows are
+judged in the sign-off run, not here. The figures below are the worst over each bench's points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Span (dB)
+     - Maximum (dB)
+     - dB-linearity error (dB)
+     - HD3 min / max / mid gain (dBc)
+     - Smallest pair / tail Vds (V)
+     - Offset (mV)
+   * - ss, 85 C, 1.08 V, rsil wcs
+     - 38.2
+     - 36.6
+     - 7.47
+     - -62.8 / -54.5 / -31.9
+     - 0.181 / 0.225
+     - 0.09
+   * - ff, 85 C, 1.08 V
+     - 38.7
+     - 36.6
+     - 6.93
+     - -45.4 / -52.5 / -34.7
+     - 0.091 / 0.273
+     - 0.86
+   * - ss, -20 C, 1.08 V, passives bcs
+     - 38.4
+     - 37.6
+     - 7.02
+     - -54.7 / -50.8 / -31.9
+     - 0.281 / 0.281
+     - 0.03
+   * - ff, 85 C, 1.32 V, passives wcs
+     - 38.9
+     - 38.8
+     - 5.55
+     - -30.8 / -59.4 / -30.1
+     - 0.119 / 0.439
+     - 1.26
+   * - tt, input common mode vcmo - 30 mV
+     - 40.8
+     - 39.6
+     - 1.75
+     - -61.7 / -55.6 / -32.0
+     - 0.199 / 0.365
+     - 0.17
+   * - tt, input common mode vcmo + 30 mV
+     - 40.4
+     - 39.1
+     - 2.14
+     - -61.5 / -54.5 / -28.8
+     - 0.197 / 0.364
+     - 0.17
+
+The control law is what fails at the crossings, as at the corners: its origin and top knee move with the
+devices' thresholds and temperature, so span and linearity miss at all four process crossings. At ff, 85 C and
+1.08 V the stage-1 pair Vds falls to 0.091 V at the minimum-gain peak, under the 0.12 V budget, yet HD3 there is
+-45.4 dBc. At ff with passives wcs, MD conducts at minimum gain (as at fast_hot) and HD3 is -30.8 dBc. The input
+common mode 30 mV either side of vcmo moves stage 1's source against the replica and adds 0.6 to 1.0 dB of
+dB-linearity error at tt. The offset loop holds at every crossing.

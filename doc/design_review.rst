@@ -110,9 +110,10 @@ of the kit and equation-level Python. It stopped at five serious faults.
        while the replica stays, and in weak inversion MD's conductance moves by a factor of 2.8: 1.5 to 2.2 dB of
        dB-linearity error.
      - serious
-     - Not fixed yet. The crossing with the input common mode 30 mV either side of vcmo has not been run on the
-       circuit, so the case stays on the pending list.
-     - crossing run (pending)
+     - Not fixed. The crossing run shows it: at tt the dB-linearity error rises from 1.15 dB to 1.75 dB with the
+       input common mode 30 mV below vcmo and to 2.14 dB 30 mV above it. A stage-1 MD gate referred to its own
+       source common mode is the fix we see; the case stays on the pending list.
+     - make crossings (tt_cm_low, tt_cm_high); pending
    * - N3
      - A replica of the load on a bare tail unit sits at another tail Vds and leaves out the auxiliary pair's share,
        so vcmo lands 28 to 61 mV away from the real output common mode and stages 2 and 3 sit off the replica:
@@ -120,7 +121,7 @@ of the kit and equation-level Python. It stopped at five serious faults.
      - serious
      - vcmi comes from a half-stage replica: six RL in series, a diode-connected pair finger at the stage's
        current density on a tail unit, and the auxiliary share of a side. The pin vcmo is a buffered copy.
-     - bias block bench printing stage output common mode minus vcmo; gain bench
+     - gain bench printing each stage's output common mode minus vcmo and each stage's source minus the replica source
    * - N4
      - The offset budget did not close: an OTA gain of only 30 to 50 leaves 5 to 7 mV of finite-gain error, and an
        open-loop replica amplifies its own offset onto vcref (one sigma about 125 mV), using up the range of vc.
@@ -140,7 +141,8 @@ of the kit and equation-level Python. It stopped at five serious faults.
        -38 dBc at ff, 85 C, 1.08 V.
      - serious
      - The pair length is 0.3 um, a trade between its Vgs at 85 C (0.28 V) and its output resistance.
-     - hd3 bench printing the smallest pair and tail Vds at every corner; crossing ff, 85 C, 1.08 V (pending)
+     - hd3 bench printing the smallest pair and tail Vds at every corner; make crossings: at ff, 85 C, 1.08 V the
+       pair Vds falls to 0.091 V and HD3 at minimum gain is -45.4 dBc
    * - N7
      - The servo's loop gain rises 1.4 to 2.1 times and its replica pole falls 3 to 8 times at mid control, where
        the plan's loop row did not look.

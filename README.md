@@ -49,6 +49,21 @@ Departures from the plan:
 | 20 pF at 4,300 um2 | 4,800 um2, 19 pF at vcref (tt) | the thick-oxide gate reaches 68 to 93% of its oxide capacitance at vcref |
 | one RD and MD per stage | four vga_degen quarters per stage | the servo replica is one quarter, so its current is a quarter of a stage's |
 
+## Changes from the original
+
+The original is the 0.35 um, 3.3 V design of the thesis "A CMOS dB-linear VGA with DC offset cancellation for
+direct-conversion receiver" (chapters 4 and 5). The technique is kept: three identical source-degenerated stages
+under one control, whose gain is made exponential by a Taylor-series current squarer with compensation for the
+degeneration device's threshold and source voltage and for the compression of gm. What changed, and why:
+
+| Original | Here | Why |
+|---|---|---|
+| 60 dB in three stages with active loads and a common-mode feedback in each stage | 40 dB in three DC-coupled stages with rsil loads and T/R_rsil tails | 1.2 V leaves no room for active loads and their common-mode loop; gm RL becomes a ratio of rsil resistors that holds over temperature |
+| Degeneration by one triode MOS | Triode MD in parallel with an rsil RD, four quarter units a stage | RD sets the minimum gain and carries the signal while MD is 0.3 V below threshold |
+| Exponential voltage R_e I_out on the MD gate, with a fixed current for V_s + V_th | A conductance servo that forces a replica quarter to carry the shaped current at V_REF | at 1.2 V MD works near threshold, where a fixed V_s + V_th term is wrong; the servo removes both at every operating point |
+| Compression compensated by I_CS > 4 I0 | A knee squarer and a top knee device added to the shaped current | the short pair's output resistance compresses the top of the law far more than at 3.3 V |
+| Offset cancelled by a joint I/Q loop (multiplier, low-pass filter, integrators, adaptive bandwidth) at a unity-gain buffer | One continuous-time loop a path: a 6 nA OTA integrating onto a thick-oxide MOS capacitor, driving an auxiliary pair in each stage | the I/Q loop is later work; thin-oxide gate leakage would open a loop at nanoamperes |
+
 ## Running it
 
 The project needs ngspice (with the kit's OSDI models), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with the
@@ -56,12 +71,13 @@ packages in requirements.txt, and `signoff`, the sign-off tool installed on this
 at the corners and mismatch samples of the locked limits and prints a verdict. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
-    make          # the typical-corner benches through signoff sim, the results table and the gain plot
+    make          # the typical-corner benches through signoff sim (nominal, no mismatch samples), the results table and the gain plot
     make test     # the measurement tests, then signoff run on each configuration in signoff/
 
 `make` also installs the Python packages on a fresh machine. Other targets: `make gmid` sweeps the gm/ID tables of
 sg13_lv_nmos and sg13_lv_pmos and the sg13_hv_nmos gate capacitance from the kit at the three corners, and
-`make law` prints the equation-level sweep of the control law.
+`make law` prints the equation-level sweep of the control law, and `make crossings` runs the
+gain, hd3 and offset benches once at the crossings of the specification's ranges (not part of CI).
 
 ## Layout
 
