@@ -28,8 +28,11 @@ Short pair limits the top of the law
 Mid-gain HD3
   At vctrl 0.3 V MD carries 18 to 24% of the degeneration current in weak inversion, where its current follows
   sinh of Vds over 2 UT. The whole chain gives -28.4 dBc at 300 mVpp and tt (-32.2 dBc at 0.45 V, -43.3 dBc at
-  0.6 V), while both gain ends pass. A segmented MD whose parts turn on one after another, each linearized by a
-  series rsil, is the fix we see. It is not built yet, so the row hd3_mid_gain is pending.
+  0.6 V), while both gain ends pass. A first attempt gave the four quarters of each stage gates 60 or 100 mV apart
+  (vg forced from the bench, vc tied to vcref, tt), so that they turn on one after another. Between 1 and 5 dB of
+  chain gain HD3 stayed at -27 to -30 dBc for every step, against -27 to -28 dBc with one gate, because the first
+  quarter to turn on still works in weak inversion while its conductance is comparable to RD's. Segments of
+  growing size, the smallest first, each in series with rsil, are the next step. The row hd3_mid_gain is pending.
 
 Bias
 ----
@@ -118,7 +121,9 @@ MD partly on at minimum gain at fast_hot
   so with 8 mV at its input it leaves vg at 0.61 V and MD carries 0.3 uA in the replica. MD's share of the stage
   degeneration current reaches 20 to 27% at the peaks, and HD3 at minimum gain is -33.8 dBc there. Lengthening
   the servo's output mirrors to 8 and 12 um raised its gain enough to rail vg at tt, but moved the mirror poles
-  down and cut the phase margin at vctrl 0.4 V from 67 to 44 degrees, so that change was not kept. A pedestal
+  down and cut the phase margin at vctrl 0.4 V from 67 to 44 degrees. A 3 pF accumulation-mode MOS capacitor on
+  vg brought the margin back to 67 degrees, and fast_hot's span rose to 38.4 dB, but with vg railing cleanly the
+  law's first step flattened and the error at tt grew from 1.15 to 2.30 dB, so neither change was kept. A pedestal
   current from the master with the squarer's origin pushed out of its tail, searched over all three corners at
   once, did not bring the worst corner under 4 dB of error in the time given to it.
 
