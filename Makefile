@@ -14,7 +14,7 @@ all: $(STAMP)
 	  echo "== $$bench (tt)"; \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/typical/$$bench.log 2>&1; status=$$?; \
 	  grep -E '^[a-z_0-9]+ tt:' build/typical/$$bench.log || tail -5 build/typical/$$bench.log; \
-	  [ $$status -eq 0 ] || echo "signoff sim $$bench exited with $$status"; \
+	  [ $$status -eq 0 ] || echo "signoff sim $$bench exited with $$status: a row missed at tt or the run failed, see build/typical/$$bench.log"; \
 	done
 	$(PYTHON) scripts/report.py --typical --plot build/gain_vs_vctrl_tt.png
 

@@ -121,8 +121,8 @@ MD partly on at minimum gain at fast_hot
   so with 8 mV at its input it leaves vg at 0.61 V and MD carries 0.3 uA in the replica. MD's share of the stage
   degeneration current reaches 20 to 27% at the peaks, and HD3 at minimum gain is -33.8 dBc there. Lengthening
   the servo's output mirrors to 8 and 12 um raised its gain enough to rail vg at tt, but moved the mirror poles
-  down and cut the phase margin at vctrl 0.4 V from 67 to 44 degrees. A 3 pF accumulation-mode MOS capacitor on
-  vg brought the margin back to 67 degrees, and fast_hot's span rose to 38.4 dB, but with vg railing cleanly the
+  down and cut the servo's phase margin at vctrl 0.4 V and tt from 77 to 44 degrees. A 3 pF accumulation-mode MOS capacitor on
+  vg brought the smallest servo margin back to 67 degrees, and fast_hot's span rose to 38.4 dB, but with vg railing cleanly the
   law's first step flattened and the error at tt grew from 1.15 to 2.30 dB, so neither change was kept. A pedestal
   current from the master with the squarer's origin pushed out of its tail, searched over all three corners at
   once, did not bring the worst corner under 4 dB of error in the time given to it.

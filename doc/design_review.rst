@@ -179,24 +179,28 @@ circuit with the shortest bench that shows it.
      - serious
      - Already handled in the design: the replica's output is tied to its mirror gate, so vcref is a diode
        voltage. In 30 mismatch samples at tt vc - vcref spreads with a sigma of 66 mV and the worst residual
-       offset is 7.1 mV.
+       offset is 7.2 mV.
      - offset row, 30 samples, printing vc - vcref
    * - P3
      - The gain law is never run with mismatch, and the servo amplifier's offset adds to V_REF with no budget.
      - serious
-     - V_REF is 78 mV (not 25 mV), with 40 um2 servo input devices. Rows of our own hold span, maximum gain and
-       dB-linearity in each of 30 mismatch samples at tt.
+     - The case held. V_REF is 39 mV (not 25 mV) with 40 um2 servo input devices, and rows of our own hold span,
+       maximum gain and dB-linearity in each of 30 mismatch samples at tt. The law's origin moves so far between
+       samples (MD on at vctrl 0.2 V in some, a dead zone up to 0.3 V in others) that 26 of 30 samples miss the
+       dB-linearity row, worst 4.41 dB, so the rows stand on the pending list.
      - gain bench, rows gain_span_mismatch, gain_max_mismatch, db_linearity_mismatch
    * - P4
      - The conductance servo's stability was looked at only at vctrl 1.0 V, though its loop gain rises and its
        replica pole falls at mid control.
      - moderate
-     - The loop bench runs the servo at vctrl 0.4, 0.5, 0.6, 0.7, 0.85 and 1.0 V. At tt the smallest margin is
-       67 degrees, at 0.4 V.
+     - The loop bench runs the servo at vctrl 0.4, 0.5, 0.6, 0.7, 0.85 and 1.0 V. In the sign-off run the servo's
+       smallest margin at tt is 77 degrees, at 0.4 V, and the smallest of all loops is 73 degrees (vcmo buffer,
+       fast_hot).
      - loop bench, pm_deg
    * - P5
      - The 1 uA that the mixer may draw from vcmo pulls the servo's replica source down with it and bends the law.
      - moderate
      - Already handled in the design: the servo and the vcref replica take the internal vcmi, and the pin is a
-       buffered copy. With 1 uA drawn, the span at tt changes by 0.02 dB.
+       buffered copy. With 1 uA drawn, the span changes by 0.03 dB or less at every corner. The loaded rows still
+       miss at slow_cold and fast_hot, for the same reason as the unloaded ones.
      - gain bench with and without 1 uA, rows gain_span_vcmo_load, gain_max_vcmo_load, db_linearity_vcmo_load

@@ -10,17 +10,40 @@ import numpy as np
 BUILD = Path("build/signoff")
 
 
+def config_rows():
+    """The [[spec]] rows of the locked limits, then the project's own, in the order signoff prints them."""
+    import tomllib
+    rows = []
+    for path in ("signoff/vga.limits.toml", "signoff/vga.toml"):
+        rows += tomllib.loads(Path(path).read_text()).get("spec", [])
+    return rows
+
+
 def tables(folders):
-    """The rows of each spec/table.md that signoff left, header once."""
-    lines, header = [], []
+    """One line a row: its limit, its figure at each corner, the worst mismatch sample, and signoff's own status."""
+    judged, values = {}, {}
     for folder in folders:
-        path = folder / "spec" / "table.md"
-        if not path.is_file():
-            raise SystemExit(f"report: {path} is missing; did the run finish?")
-        rows = path.read_text().strip().split("\n")
-        header = header or rows[:2]
-        lines += [row for row in rows[2:] if row not in lines]
-    return header + lines
+        table, figures = folder / "spec" / "table.md", folder / "spec" / "values.csv"
+        if not table.is_file() or not figures.is_file():
+            raise SystemExit(f"report: {folder}/spec holds no table.md or values.csv; did the run finish?")
+        for line in table.read_text().strip().split("\n")[2:]:
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            judged.setdefault(cells[0], cells)
+        for line in figures.read_text().strip().split("\n")[1:]:
+            name, where, value, unit, netlist = line.split(",")
+            values.setdefault(name, {})[where] = (value, unit, netlist)
+    corners = ["tt", "slow_cold", "fast_hot"]
+    lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | Worst mismatch sample | Status |", "|---" * (len(corners) + 5) + "|"]
+    for row in config_rows():
+        cells = judged.get(row["about"])
+        if cells is None:
+            continue
+        limit, worst, unit, where, status = cells[1], cells[2], cells[3], cells[4], cells[7]
+        found = values.get(row["name"], {})
+        each = [f"{float(found[corner][0]):.4g}" if corner in found else "" for corner in corners]
+        sample = f"{worst} ({where})" if "sample" in where else ""
+        lines.append(f"| {row['name']} | {limit} | {unit} | " + " | ".join(each) + f" | {sample} | {status} |")
+    return lines
 
 
 def gain_records(folder):
@@ -38,8 +61,12 @@ def plot(records, target, source):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    samples = [record for record in records if "sample" in record[0]]
+    for number, (_, vctrl, gain) in enumerate(samples):
+        axes.plot(vctrl, gain, color="0.75", linewidth=0.7, label=f"tt, {len(samples)} mismatch samples" if number == 0 else None)
     for corner, vctrl, gain in records:
-        axes.plot(vctrl, gain, marker="o", markersize=3, label=corner)
+        if "sample" not in corner:
+            axes.plot(vctrl, gain, marker="o", markersize=3, label=corner)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("gain at 300 kHz (dB)")
     axes.set_title(f"Gain against control, schematic ({source})", fontsize=9)
