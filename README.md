@@ -83,7 +83,7 @@ Departures from the plan:
 
 | Plan | Built | Reason |
 |---|---|---|
-| vctrl high impedance | vctrl drives an rsil resistor into a node held at 0.2 V | neither a PMOS nor an NMOS input pair covers 0.2 to 1.0 V at 1.08 V |
+| vctrl high impedance | vctrl drives 140 kohm of rsil into a node held at 0.2 V (5.5 uA at 1.0 V) and the gate of the top knee device | neither a PMOS nor an NMOS input pair covers 0.2 to 1.0 V at 1.08 V |
 | 20 pF at 4,300 um2 | 4,800 um2, 19 pF at vcref (tt) | the thick-oxide gate reaches 68 to 93% of its oxide capacitance at vcref |
 | one RD and MD per stage | four vga_degen quarters per stage | the servo replica is one quarter, so its current is a quarter of a stage's |
 
