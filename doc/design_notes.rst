@@ -127,6 +127,16 @@ MD partly on at minimum gain at fast_hot
   current from the master with the squarer's origin pushed out of its tail, searched over all three corners at
   once, did not bring the worst corner under 4 dB of error in the time given to it.
 
+Taylor terms made explicit (fourth attempt)
+  The law was rebuilt in a scratch copy as the three Taylor terms: a pedestal from the master (0.7 to 0.8 of the
+  RD current, sunk at b and sourced at a), a copy of I_VI, and the squarer less a zero-input copy of itself, with
+  the master taken from a unit copy of the vbgen device and the high-gain servo with its vg capacitor. MD then stays
+  0.5 V or more below threshold at vctrl 0.2 V at all three corners, and the span at fast_hot rose from 35.7 to
+  40.7 dB. The shape did not hold: the best point searched over all three corners at once gave 2.0, 3.7 and
+  4.6 dB of dB-linearity error at tt, slow_cold and fast_hot, because the squarer's first increment above its
+  origin still grows with temperature, and a larger linear term that fills slow_cold's first steps overshoots at
+  fast_hot. It would have traded a met typical-corner row for the fast_hot span, so it was not kept.
+
 Equation-level law sweep
   scripts/law_sweep.py models the Taylor cell and its knee with ideal square laws, before any sizing. It prints
   1.110 dB of dB-linearity error with the knee (span 40.9 dB, maximum 41.5 dB) and 2.728 dB without it. It does
