@@ -137,6 +137,12 @@ Taylor terms made explicit (fourth attempt)
   origin still grows with temperature, and a larger linear term that fills slow_cold's first steps overshoots at
   fast_hot. It would have traded a met typical-corner row for the fast_hot span, so it was not kept.
 
+Replica source off the stage sources over corners
+  The gain bench of the sign-off run prints each stage's source minus the replica source. It is within 2 to 11 mV
+  at tt, 11 to 12 mV high at slow_cold and 2 to 11 mV low at fast_hot. Near threshold MD's conductance moves by
+  about 30% for 10 mV, so this offset alone bends the law at both corners. The follower is one pair finger on a
+  PMOS diode load, and its drain and current only approximate the stage's over temperature.
+
 Equation-level law sweep
   scripts/law_sweep.py models the Taylor cell and its knee with ideal square laws, before any sizing. It prints
   1.110 dB of dB-linearity error with the knee (span 40.9 dB, maximum 41.5 dB) and 2.728 dB without it. It does

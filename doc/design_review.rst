@@ -9,7 +9,8 @@ for faults in exactly those new parts. A third set of cases (P1 to P5) came from
 no simulation. No limit of the specification was eased for any of them.
 
 Severity is serious where a binding row would be missed, moderate where a stretch row or a margin is at risk, and
-minor where only the wording of the plan was wrong.
+minor where only the wording of the plan was wrong. Figures quoted for the built circuit come from the schematic, in the
+sign-off run named in the README unless a case names another run.
 
 First round
 -----------
