@@ -3,6 +3,8 @@ Design notes
 
 Each design failure met while the first cut was built, with its cause and the fix. Figures are from ngspice runs of
 the schematic through ``signoff sim`` or from the block benches in ``benches/blocks``, at the corner named.
+Attempts that were not kept (the control-law searches, the high-gain servo, the gate ladder and the forced-vg
+sweeps) ran on scratch copies of the schematic; their decks are not part of the project.
 
 Signal path
 -----------
