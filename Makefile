@@ -3,10 +3,10 @@
 PYTHON ?= python3
 CONFIG := signoff/vga.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := gain ac_max offset hd3 power noise tran loop startup
+BENCHES := gain ac_max offset offset_mixer hd3 power noise tran loop startup
 STAMP := build/.python-packages
 
-.PHONY: all test gmid law crossings clean
+.PHONY: all test gmid law blocks crossings clean
 
 all: $(STAMP)
 	@mkdir -p build/typical
@@ -27,6 +27,17 @@ gmid: $(STAMP)
 
 law: $(STAMP)
 	$(PYTHON) scripts/law_sweep.py
+
+# block benches at the three corners: the chain's ceiling and floor, HD3 against forced vg, the law, the servo
+BLOCKS := chain hd3_vg law servo
+blocks: $(STAMP)
+	@mkdir -p build/blocks
+	@for bench in $(BLOCKS); do for corner in tt slow_cold fast_hot; do \
+	  echo "== $$bench ($$corner)"; \
+	  signoff sim benches/blocks/blocks.toml $$bench --corner $$corner --samples 0 --out build/blocks/$$bench.$$corner > build/blocks/$$bench.$$corner.log 2>&1 \
+	    || echo "signoff sim $$bench at $$corner failed, see build/blocks/$$bench.$$corner.log"; \
+	  grep -E '^[a-z_0-9]+ [a-z_]+:' build/blocks/$$bench.$$corner.log || tail -3 build/blocks/$$bench.$$corner.log; \
+	done; done
 
 # once outside CI: the shortest benches at the crossings of the specification's ranges
 CROSSINGS := ss_hot_low_rwcs ff_hot_low ss_cold_low_pbcs ff_hot_high_pwcs tt_cm_low tt_cm_high

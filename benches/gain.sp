@@ -20,39 +20,38 @@ set num_threads=1
 set appendwrite
 shell rm -f gain.txt gain_load.txt
 
-* MD overdrive of each stage at the gain ends
-foreach val 0.2 1.0
-  alter vctl dc = $val
-  op
-  let md1 = @n.xvga.xcore.x1.xd1.xmd.nsg13_lv_nmos[vgs] - @n.xvga.xcore.x1.xd1.xmd.nsg13_lv_nmos[vth]
-  let md2 = @n.xvga.xcore.x2.xd1.xmd.nsg13_lv_nmos[vgs] - @n.xvga.xcore.x2.xd1.xmd.nsg13_lv_nmos[vth]
-  let md3 = @n.xvga.xcore.x3.xd1.xmd.nsg13_lv_nmos[vgs] - @n.xvga.xcore.x3.xd1.xmd.nsg13_lv_nmos[vth]
-  let vg = v(xvga.vg)
-  echo "md_vgs_vth_v at vctrl $val: stage1 = $&md1 stage2 = $&md2 stage3 = $&md3 vg = $&vg"
-  let cm1 = (v(xvga.xcore.o1p) + v(xvga.xcore.o1n)) / 2 - v(vcmo)
-  let cm2 = (v(xvga.xcore.o2p) + v(xvga.xcore.o2n)) / 2 - v(vcmo)
-  let cm3 = (v(outp) + v(outn)) / 2 - v(vcmo)
-  let src1 = v(xvga.xcore.x1.sp) - v(xvga.xctrl.sf)
-  let src2 = v(xvga.xcore.x2.sp) - v(xvga.xctrl.sf)
-  let src3 = v(xvga.xcore.x3.sp) - v(xvga.xctrl.sf)
-  echo "output_cm_minus_vcmo_v at vctrl $val: stage1 = $&cm1 stage2 = $&cm2 stage3 = $&cm3"
-  echo "source_minus_replica_source_v at vctrl $val: stage1 = $&src1 stage2 = $&src2 stage3 = $&src3"
-  destroy all
-end
-
 foreach load 0 1u
   alter icm dc = $load
   foreach val 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0
     alter vctl dc = $val
-    op
-    let vgop = v(xvga.vg)
-    set vgval = $&vgop
+
+    * servo and replica at this vctrl
+    if $load = 0
+      op
+      let error = 1000 * ((v(xvga.xctrl.rop) - v(xvga.xctrl.ron)) - (v(xvga.xctrl.refp) - v(xvga.xctrl.refn)))
+      let headroom = v(vdd) - v(xvga.vg)
+      let vds1 = v(xvga.xctrl.ron) - v(xvga.xctrl.xrep.sp)
+      let vds2 = v(xvga.xctrl.rop) - v(xvga.xctrl.xrep.sn)
+      let vds = (vds1 + vds2 - abs(vds1 - vds2)) / 2
+      let delta = 1000 * (v(xvga.xctrl.rip) - v(xvga.xctrl.rin))
+      echo "servo at vctrl $val: servo_error_mv = $&error vdd_minus_vg_v = $&headroom replica_pair_vds_v = $&vds replica_input_mv = $&delta"
+      let outcm = (v(xvga.xctrl.rop) + v(xvga.xctrl.ron)) / 2
+      let srccm = (v(xvga.xctrl.xrep.sp) + v(xvga.xctrl.xrep.sn)) / 2
+      let o1 = 1000 * ((v(xvga.xcore.o1p) + v(xvga.xcore.o1n)) / 2 - outcm)
+      let o2 = 1000 * ((v(xvga.xcore.o2p) + v(xvga.xcore.o2n)) / 2 - outcm)
+      let o3 = 1000 * ((v(outp) + v(outn)) / 2 - outcm)
+      let s1 = 1000 * ((v(xvga.xcore.x1.sp) + v(xvga.xcore.x1.sn)) / 2 - srccm)
+      let s2 = 1000 * ((v(xvga.xcore.x2.sp) + v(xvga.xcore.x2.sn)) / 2 - srccm)
+      let s3 = 1000 * ((v(xvga.xcore.x3.sp) + v(xvga.xcore.x3.sn)) / 2 - srccm)
+      echo "common mode against the replica at vctrl $val (mV): output1 = $&o1 output2 = $&o2 output3 = $&o3 source1 = $&s1 source2 = $&s2 source3 = $&s3"
+    end
+
     ac lin 1 300k 300k
     let vset = $val
     let gain = db(v(outp) - v(outn))
     if $load = 0
       wrdata gain.txt vset gain
-      echo "gain_at_$val = $&gain vg = $vgval"
+      echo "gain at vctrl $val: gain_db = $&gain"
     else
       wrdata gain_load.txt vset gain
     end

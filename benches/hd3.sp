@@ -19,7 +19,7 @@ set num_threads=1
 shell rm -f hd3_*.txt
 
 * amplitude from the AC gain at 1 MHz, then 2 us to settle and 4 whole periods
-foreach val 1.0 0.2 0.3 0.45 0.6 0.8
+foreach val 1.0 0.2 0.25 0.3 0.45 0.6 0.7 0.8
   alter vctl dc = $val
   op
   ac lin 1 1meg 1meg
@@ -29,7 +29,10 @@ foreach val 1.0 0.2 0.3 0.45 0.6 0.8
   alter @vsn[sin] = [ 0 $&ampn 1meg ]
   save v(outp) v(outn) v(xvga.xcore.o1p) v(xvga.xcore.o1n) v(xvga.xcore.o2p) v(xvga.xcore.o2n)
   save v(xvga.xcore.x1.sp) v(xvga.xcore.x1.sn) v(xvga.xcore.x2.sp) v(xvga.xcore.x2.sn) v(xvga.xcore.x3.sp) v(xvga.xcore.x3.sn)
-  save @n.xvga.xcore.x1.xd1.xmd.nsg13_lv_nmos[ids] @n.xvga.xcore.x3.xd1.xmd.nsg13_lv_nmos[ids]
+  save @n.xvga.xcore.x1.xm1.nsg13_lv_nmos[ids] @n.xvga.xcore.x1.xtp1.nsg13_lv_nmos[ids] @n.xvga.xcore.x1.xtp2.nsg13_lv_nmos[ids] @n.xvga.xcore.x1.xtp3.nsg13_lv_nmos[ids] @n.xvga.xcore.x1.xtp4.nsg13_lv_nmos[ids] @n.xvga.xcore.x1.xtp5.nsg13_lv_nmos[ids] @n.xvga.xcore.x1.xtp6.nsg13_lv_nmos[ids]
+  save @n.xvga.xcore.x1.xd1.xm0.nsg13_lv_nmos[ids] @n.xvga.xcore.x1.xd1.xma.nsg13_lv_nmos[ids] @n.xvga.xcore.x1.xd1.xmb.nsg13_lv_nmos[ids] @n.xvga.xcore.x1.xd1.xmc.nsg13_lv_nmos[ids] @n.xvga.xcore.x1.xd1.xmd.nsg13_lv_nmos[ids]
+  save @n.xvga.xcore.x3.xm1.nsg13_lv_nmos[ids] @n.xvga.xcore.x3.xtp1.nsg13_lv_nmos[ids] @n.xvga.xcore.x3.xtp2.nsg13_lv_nmos[ids] @n.xvga.xcore.x3.xtp3.nsg13_lv_nmos[ids] @n.xvga.xcore.x3.xtp4.nsg13_lv_nmos[ids] @n.xvga.xcore.x3.xtp5.nsg13_lv_nmos[ids] @n.xvga.xcore.x3.xtp6.nsg13_lv_nmos[ids]
+  save @n.xvga.xcore.x3.xd1.xm0.nsg13_lv_nmos[ids] @n.xvga.xcore.x3.xd1.xma.nsg13_lv_nmos[ids] @n.xvga.xcore.x3.xd1.xmb.nsg13_lv_nmos[ids] @n.xvga.xcore.x3.xd1.xmc.nsg13_lv_nmos[ids] @n.xvga.xcore.x3.xd1.xmd.nsg13_lv_nmos[ids]
   tran 1n 6u
 
   * headroom and MD share over the last four periods
@@ -57,17 +60,43 @@ foreach val 1.0 0.2 0.3 0.45 0.6 0.8
   let tails = (t12 + t36 - abs(t12 - t36)) / 2
   meas tran pair_vds_min min pairs from=2u to=6u
   meas tran tail_vds_min min tails from=2u to=6u
-  let md1 = abs(@n.xvga.xcore.x1.xd1.xmd.nsg13_lv_nmos[ids])
-  let rd1 = abs(v(xvga.xcore.x1.sp) - v(xvga.xcore.x1.sn)) / 33.5k
-  let md3 = abs(@n.xvga.xcore.x3.xd1.xmd.nsg13_lv_nmos[ids])
-  let rd3 = abs(v(xvga.xcore.x3.sp) - v(xvga.xcore.x3.sn)) / 33.5k
-  meas tran md1_peak max md1 from=2u to=6u
-  meas tran rd1_peak max rd1 from=2u to=6u
-  meas tran md3_peak max md3 from=2u to=6u
-  meas tran rd3_peak max rd3 from=2u to=6u
-  let share1 = 100 * md1_peak / (md1_peak + rd1_peak)
-  let share3 = 100 * md3_peak / (md3_peak + rd3_peak)
-  echo "headroom at vctrl $val: pair_vds_min = $&pair_vds_min tail_vds_min = $&tail_vds_min md_share_pct stage1 = $&share1 stage3 = $&share3"
+  let quarter = abs(@n.xvga.xcore.x1.xm1.nsg13_lv_nmos[ids] - (@n.xvga.xcore.x1.xtp1.nsg13_lv_nmos[ids] + @n.xvga.xcore.x1.xtp2.nsg13_lv_nmos[ids] + @n.xvga.xcore.x1.xtp3.nsg13_lv_nmos[ids] + @n.xvga.xcore.x1.xtp4.nsg13_lv_nmos[ids] + @n.xvga.xcore.x1.xtp5.nsg13_lv_nmos[ids] + @n.xvga.xcore.x1.xtp6.nsg13_lv_nmos[ids])) / 4
+  meas tran quarter_peak max quarter from=2u to=6u
+  let seg = abs(@n.xvga.xcore.x1.xd1.xm0.nsg13_lv_nmos[ids])
+  meas tran s0_peak max seg from=2u to=6u
+  let stage1_s0 = 100 * s0_peak / quarter_peak
+  let seg = abs(@n.xvga.xcore.x1.xd1.xma.nsg13_lv_nmos[ids])
+  meas tran sa_peak max seg from=2u to=6u
+  let stage1_sa = 100 * sa_peak / quarter_peak
+  let seg = abs(@n.xvga.xcore.x1.xd1.xmb.nsg13_lv_nmos[ids])
+  meas tran sb_peak max seg from=2u to=6u
+  let stage1_sb = 100 * sb_peak / quarter_peak
+  let seg = abs(@n.xvga.xcore.x1.xd1.xmc.nsg13_lv_nmos[ids])
+  meas tran sb2_peak max seg from=2u to=6u
+  let stage1_sb2 = 100 * sb2_peak / quarter_peak
+  let seg = abs(@n.xvga.xcore.x1.xd1.xmd.nsg13_lv_nmos[ids])
+  meas tran sc_peak max seg from=2u to=6u
+  let stage1_sc = 100 * sc_peak / quarter_peak
+  echo "segment share of the degeneration current at the peak, stage1, vctrl $val (%): s0 = $&stage1_s0 sa = $&stage1_sa sb = $&stage1_sb sb2 = $&stage1_sb2 sc = $&stage1_sc"
+  let quarter = abs(@n.xvga.xcore.x3.xm1.nsg13_lv_nmos[ids] - (@n.xvga.xcore.x3.xtp1.nsg13_lv_nmos[ids] + @n.xvga.xcore.x3.xtp2.nsg13_lv_nmos[ids] + @n.xvga.xcore.x3.xtp3.nsg13_lv_nmos[ids] + @n.xvga.xcore.x3.xtp4.nsg13_lv_nmos[ids] + @n.xvga.xcore.x3.xtp5.nsg13_lv_nmos[ids] + @n.xvga.xcore.x3.xtp6.nsg13_lv_nmos[ids])) / 4
+  meas tran quarter_peak max quarter from=2u to=6u
+  let seg = abs(@n.xvga.xcore.x3.xd1.xm0.nsg13_lv_nmos[ids])
+  meas tran s0_peak max seg from=2u to=6u
+  let stage3_s0 = 100 * s0_peak / quarter_peak
+  let seg = abs(@n.xvga.xcore.x3.xd1.xma.nsg13_lv_nmos[ids])
+  meas tran sa_peak max seg from=2u to=6u
+  let stage3_sa = 100 * sa_peak / quarter_peak
+  let seg = abs(@n.xvga.xcore.x3.xd1.xmb.nsg13_lv_nmos[ids])
+  meas tran sb_peak max seg from=2u to=6u
+  let stage3_sb = 100 * sb_peak / quarter_peak
+  let seg = abs(@n.xvga.xcore.x3.xd1.xmc.nsg13_lv_nmos[ids])
+  meas tran sb2_peak max seg from=2u to=6u
+  let stage3_sb2 = 100 * sb2_peak / quarter_peak
+  let seg = abs(@n.xvga.xcore.x3.xd1.xmd.nsg13_lv_nmos[ids])
+  meas tran sc_peak max seg from=2u to=6u
+  let stage3_sc = 100 * sc_peak / quarter_peak
+  echo "segment share of the degeneration current at the peak, stage3, vctrl $val (%): s0 = $&stage3_s0 sa = $&stage3_sa sb = $&stage3_sb sb2 = $&stage3_sb2 sc = $&stage3_sc"
+  echo "headroom at vctrl $val: pair_vds_min = $&pair_vds_min tail_vds_min = $&tail_vds_min"
   let vout = v(outp) - v(outn)
   linearize vout
   set record = hd3_{$val}.txt

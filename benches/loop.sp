@@ -1,4 +1,4 @@
-VGA loop gains: offset loop at maximum gain, conductance servo over vctrl, bias servos
+VGA loop gains: offset loop at maximum gain, gain servo over vctrl, bias servos
 .include ../circuits/vga_core.spice
 .include ../circuits/vga_ctrl.spice
 .include ../circuits/vga_dcoc.spice
@@ -14,7 +14,7 @@ Rsn vcmo inn 500
 
 * the top level, each loop opened at a probe
 Xcore inp inn outp outn vg vci vcref vbn vbna vdd 0 vga_core
-Xctrl vctrl vg vgr vcmi vbgen vdd 0 vga_ctrl
+Xctrl vctrl vg vgr vio vii vcmo vbn vbna vcref vbgen vdd 0 vga_ctrl
 Xdcoc outp outn vc vbota vdd 0 vga_dcoc
 Xbias ibias vbn vbna vbgen vbota vcref vcmo vcmi trs trsi cmb cmbi vdd 0 vga_bias
 Xload outp outn 0 vga_load
@@ -24,6 +24,8 @@ Vpoff vci vc dc 0 ac 0
 Ipoff 0 vc dc 0 ac 0
 Vpsrv vgr vg dc 0 ac 0
 Ipsrv 0 vg dc 0 ac 0
+Vpvi vii vio dc 0 ac 0
+Ipvi 0 vio dc 0 ac 0
 Vptrs trsi trs dc 0 ac 0
 Iptrs 0 trs dc 0 ac 0
 Vpcmb cmbi cmb dc 0 ac 0
@@ -60,8 +62,8 @@ ac dec 20 1 1g
 wrdata loop_cmb_i.txt real(i(vpcmb)) imag(i(vpcmb))
 alter @ipcmb[acmag] = 0
 
-* conductance servo from where MD starts to conduct up to maximum gain
-foreach val 0.4 0.5 0.6 0.7 0.85 1.0
+* gain servo over the whole control range
+foreach val 0.2 0.35 0.5 0.6 0.7 0.85 1.0
   alter vctl dc = $val
   op
   alter @vpsrv[acmag] = 1
@@ -74,6 +76,23 @@ foreach val 0.4 0.5 0.6 0.7 0.85 1.0
   set irun = loop_servo_{$val}_i.txt
   wrdata $irun real(i(vpsrv)) imag(i(vpsrv))
   alter @ipsrv[acmag] = 0
+  destroy all
+end
+
+* V-I converter of the law at both ends and the centre
+foreach val 0.2 0.6 1.0
+  alter vctl dc = $val
+  op
+  alter @vpvi[acmag] = 1
+  ac dec 20 1 1g
+  set vrun = loop_law_{$val}_v.txt
+  wrdata $vrun real(v(vio)) imag(v(vio)) real(v(vii)) imag(v(vii))
+  alter @vpvi[acmag] = 0
+  alter @ipvi[acmag] = 1
+  ac dec 20 1 1g
+  set irun = loop_law_{$val}_i.txt
+  wrdata $irun real(i(vpvi)) imag(i(vpvi))
+  alter @ipvi[acmag] = 0
   destroy all
 end
 .endc

@@ -6,7 +6,7 @@
 
 .subckt vga inp inn outp outn vctrl ibias vcmo vdd vss
 Xcore inp inn outp outn vg vc vcref vbn vbna vdd vss vga_core
-Xctrl vctrl vg vg vcmi vbgen vdd vss vga_ctrl
+Xctrl vctrl vg vg vi vi vcmo vbn vbna vcref vbgen vdd vss vga_ctrl
 Xdcoc outp outn vc vbota vdd vss vga_dcoc
 Xbias ibias vbn vbna vbgen vbota vcref vcmo vcmi trs trs cmb cmb vdd vss vga_bias
 

@@ -68,9 +68,9 @@ XRP vcmi vcmi rs vss sg13_lv_nmos w=12u l=0.3u ng=2 ad=1.74p as=2.04p pd=1.2u ps
 * pair replica at the stage current density, so the tail sees the stage source voltage
 XRT rs vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRA1 vcmi vbna ra1 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRA2 ra1 vbna ra2 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRA3 ra2 vbna vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* 1 uA, the auxiliary share of a side
+XRA2 vcmi vbna ra1 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRA3 ra1 vbna vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* two units in parallel over one in series, 2/3 of a unit: 2 uA, the auxiliary share of a side (12 uA) at 1/6
 
 * vcmo buffer, two stages
 XB1 bo vcmi bt vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

@@ -205,3 +205,99 @@ circuit with the shortest bench that shows it.
        buffered copy. With 1 uA drawn, the span changes by 0.03 dB or less at every corner. The loaded rows still
        miss at slow_cold and fast_hot, for the same reason as the unloaded ones.
      - gain bench with and without 1 uA, rows gain_span_vcmo_load, gain_max_vcmo_load, db_linearity_vcmo_load
+
+Third round: the gain servo
+---------------------------
+
+The first cut met every row at typical but moved with thresholds and temperature over corners and mismatch, and a
+10 mV mixer offset saturated the offset loop. The plan was revised to a gain servo on a replica stage, linearised
+degeneration segments and a larger offset range. One fresh reader got the specification and the revised plan,
+worked cases with equation-level Python (EKV devices, one stage and the servo) and four single-device operating
+points of sg13_lv_nmos, and stopped at five serious faults. The plan was fixed before any of it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A replica that holds 300 mV of DC output difference at the top needs twice the signal path's current
+       swing. Its pair Vds falls to 0.073 V at ff, 85 C, 1.08 V (ro 3.4 kohm), its measured gain there is 7% under
+       the stages' small-signal gain, and with a stage ceiling of exactly 42 dB the servo rails.
+     - serious
+     - The replica's output difference at the top is 150 mV, the signal path's own peak, so its input difference
+       is 32 to 69 mV. The replica is a whole vga_stage, so its offset term stays near 0.65 dB sigma at the top.
+       The ceiling budget is 42.5 dB over the chain with vg at vdd - 0.1 V, on the stages and the replica.
+     - gain bench printing the replica's smallest pair Vds, vdd - vg and the servo error at every corner; chain
+       block bench printing the ceiling and the floor
+   * - G2
+     - With the law's bottom 1.3 dB above the floor, the first segment carries 6% of the degeneration conductance
+       at g R of about 0.14, where its resistor cuts the third-order current only 1.7 times: -39.9 dBc at vctrl
+       0.2 V and -35.3 dBc at 0.25 V and -20 C.
+     - serious
+     - Segment 0, about 0.08 of the RD conductance, is already saturated on its resistor (g R of 3 or more) at
+       vctrl 0.2 V and carries the bottom's 1.3 dB. The next segment turns on above about 5 dB.
+     - hd3 bench at vctrl 0.2 and 0.25 V at every corner (hd3_min_gain, hd3_mid_gain), printing each segment's
+       share of the degeneration current at the peak
+   * - G3
+     - A larger auxiliary tail on stage 1 alone puts its output 32 mV under vcmo. Its pair Vds at the minimum-gain
+       peak falls to 0.073 V at ff, 85 C, 1.08 V, and stage 2's sources sit 24 mV low, so its MDs get 30 mV more
+       drive than the replica's: 0.76 to 0.83 dB of linearity error before mismatch.
+     - serious
+     - Every stage and the replica get the same larger auxiliary tail, with the auxiliary degeneration raised so
+       that the loop's forward gain stays. The vcmi replica takes the same auxiliary share.
+     - gain bench printing each stage's output and source common mode against the replica's; offset_mixer row
+   * - G4
+     - The servo cannot see stage 1's source when the mixer common mode is 30 mV off: about 0.33 dB a stage for
+       each 10 mV, 1.46 dB of linearity error at tt and 1.64 dB at -20 C together with G3.
+     - serious
+     - With G3 fixed the crossing is expected to hold (0.80 to 0.86 dB at the equation level). The fallback is to
+       refer each stage's MD gates to its own degeneration midpoint.
+     - make crossings at vcmo +- 30 mV, with the figures in the design notes and the crossing row of the pending
+       list
+   * - G5
+     - A differential-difference amplifier whose pairs each see the whole 300 mV (135 mV at the bottom) drives its
+       weak-inversion pairs far outside their linear range of about +-70 mV. The small-signal gain falls by about
+       66 dB, and a 1% tail mismatch moves the balance by volts.
+     - serious
+     - Cross-connected pairs: the replica's outp against the upper end of the reference string and its outn
+       against the lower end, so each pair sees only the error. Both strings are centred on the mixer's common
+       mode, which the replica's output common mode follows within millivolts.
+     - loop bench (servo margin at vctrl 0.2 to 1.0 V); gain bench printing the servo error
+   * - G6
+     - The swing across the degeneration is 170 mVpp at 15 dB of chain gain and never under 63 mVpp, so a bare MD
+       that turns on between 15 and 20 dB carries 14 to 28% of the degeneration current in weak inversion (about
+       -34 dBc).
+     - moderate
+     - Segment b2, about 3 times the RD conductance in series with its resistor, keeps the bare MD off until about
+       30 dB. The hd3 bench runs vctrl 0.45 to 0.8 V, and the segments were sized at slow_cold first.
+     - hd3 bench, row hd3_mid_gain
+
+Cases found while the second revision was built
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The law's variable x = (vctrl - 0.6 V) / V_X needs an absolute scale and centre, but the IP's only
+       reference is the bench current, so both are a current times a resistor. With rppd (+-10%, small TC) the span
+       moves by about 4 dB at the slow and fast corners. With rsil (+-14%, +3100 ppm/K) the sign-off corners pair
+       wcs with -20 C and bcs with 85 C, and the product moves only -2.6% to +1.5%, but at ss, 85 C, rsil wcs it
+       is 35% high and at ss, -20 C, rsil bcs 27% low.
+     - serious
+     - V_X and the centre come from one copy of the bench current and rsil, so their ratio holds and the sign-off
+       corners are met. The crossings with rsil against temperature miss. A reference voltage made of resistor
+       ratios (a bandgap from the kit's pnpMPA on the bench current) is the fix we see; the crossing stays on the
+       pending list.
+     - law block bench at every corner and crossing; make crossings

@@ -1,58 +1,51 @@
-"""Equation-level sweep of the vga_ctrl control law through three degenerated stages."""
+"""Equation-level sweep of the gain servo's law: A = (R_B / R_A) (N / D) in each of three stages."""
+import argparse
+
 import numpy as np
 
-GM = 1.5e-3              # stage pair transconductance
-RL = 5.3e3               # stage load
-RL3 = RL * 25e3 / (RL + 25e3)   # stage 3 load with the 50 kohm differential output load
-RD_QUARTER = 33.5e3      # RD of one vga_degen quarter
-V_REF = 0.1              # replica voltage
-SCALE = 8                # I_T is formed at 1/8 and mirrored up
-
-GB = 6.66e-6             # V-I gain at 1/8 scale, A/V
-I0 = 1.25e-6             # Taylor squarer bias
-I_P = 3.83e-6            # Taylor origin current
-I0_KNEE = 0.625e-6       # knee squarer bias
-I_PK = 8.52e-6           # knee origin current, on 2 I_VI
-I_ADD = 0.27e-6          # constant term
+CENTRE = 0.6             # vctrl where N = D
+V_X = 0.988              # vctrl span of x = 1
+RATIO_DB = 7.2           # 20 log(R_B / R_A), the law's centre a stage
+STAGE3_LOSS_DB = 1.6     # the 50 kohm output load on stage 3, absent on the replica
 
 
-def square(i_in, i0):
-    """One-sided output (4 I0 + I_in)^2 / 16 I0 of the translinear squarer, with its limits."""
-    return np.where(i_in <= -4 * i0, 0.0,
-                    np.where(i_in >= 4 * i0, i_in, (4 * i0 + i_in) ** 2 / (16 * i0)))
+def taylor_currents(x, square=True):
+    """N and D over I0: the Taylor series of exp(x) and exp(-x), to the square term or to the linear one."""
+    half_square = x ** 2 / 2 if square else 0.0
+    return 1 + x + half_square, 1 - x + half_square
 
 
-def control_current(vctrl, knee=True):
-    i_vi = GB * (vctrl - 0.2)
-    i_t = square(i_vi - I_P, I0) + I_ADD
-    if knee:
-        i_t = i_t + square(2 * i_vi - I_PK, I0_KNEE)
-    return SCALE * i_t
+def chain_gain_db(vctrl, scale=1.0, square=True):
+    """Chain gain with V_X and the centre both multiplied by scale (the I x R error of the reference)."""
+    x = (vctrl - CENTRE * scale) / (V_X * scale)
+    numerator, denominator = taylor_currents(x, square)
+    return 3 * (RATIO_DB + 20 * np.log10(numerator / denominator)) - STAGE3_LOSS_DB
 
 
-def chain_gain_db(i_t):
-    gs = 4 * np.maximum(i_t, V_REF / RD_QUARTER) / V_REF
-    compression = 2 * gs / (GM + 2 * gs)
-    return 20 * np.log10((GM * RL * compression) ** 2 * GM * RL3 * compression)
-
-
-def linearity_error(vctrl, gain):
+def law_figures(vctrl, gain):
     fit = np.polyval(np.polyfit(vctrl, gain, 1), vctrl)
-    return gain - fit
+    return gain[-1] - gain[0], gain[-1], float(np.max(np.abs(gain - fit)))
 
 
 def main():
-    vctrl = np.linspace(0.2, 1.0, 17)
-    for knee in (True, False):
-        tag = "knee" if knee else "no_knee"
-        i_t = control_current(vctrl, knee)
-        gain = chain_gain_db(i_t)
-        error = linearity_error(vctrl, gain)
-        for v, i, g, e in zip(vctrl, i_t, gain, error):
-            print(f"{tag}_gain_db_{v:.2f} = {g:.3f}  (i_t_ua = {i * 1e6:.2f}, error_db = {e:+.3f})")
-        print(f"{tag}_span_db = {gain[-1] - gain[0]:.3f}")
-        print(f"{tag}_max_db = {gain[-1]:.3f}")
-        print(f"{tag}_lin_error_db = {np.abs(error).max():.3f}")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--points", type=int, default=17)
+    args = parser.parse_args()
+    vctrl = np.linspace(0.2, 1.0, args.points)
+
+    for tag, square in (("taylor", True), ("linear_terms_only", False)):
+        gain = chain_gain_db(vctrl, square=square)
+        span, top, error = law_figures(vctrl, gain)
+        print(f"{tag}_span_db = {span:.3f}")
+        print(f"{tag}_max_db = {top:.3f}")
+        print(f"{tag}_min_db = {gain[0]:.3f}")
+        print(f"{tag}_lin_error_db = {error:.3f}")
+
+    # reference error: tt, then the sign-off corners, then two crossings with rsil against temperature
+    for tag, scale in (("scale_0.974", 0.974), ("scale_1.015", 1.015), ("scale_1.345", 1.345), ("scale_0.735", 0.735)):
+        gain = chain_gain_db(vctrl, scale=scale)
+        span, top, error = law_figures(vctrl, gain)
+        print(f"{tag}: span_db = {span:.3f} max_db = {top:.3f} lin_error_db = {error:.3f}")
 
 
 if __name__ == "__main__":

@@ -32,12 +32,11 @@ RLD outp outn 50k
 set num_threads=1
 * operating point at the low rail
 op
-let vgmax = v(vdd) - 0.15
+let vgmax = v(vdd) - 0.1
 set vgmax = "$&vgmax"
 set vgmin = 0.15
-let idd = -i(VDD)
+let idd = -1e6*i(VDD)
 echo "idd_ua = $&idd"
-let ib = 1e6*(-i(VDD) - 10u)
 echo "vcmi = $&v(vcmi)"
 echo "vcmo = $&v(vcmo)"
 echo "vcref = $&v(vcref)"
@@ -57,6 +56,9 @@ echo "tail_vds_dc2 = $&vds_tail2"
 echo "tail_vds_dc3 = $&vds_tail3"
 let vgsp = v(inp) - v(xc.x1.sp)
 echo "pair_vgs1 = $&vgsp"
+let cq = @n.xc.x1.xd1.xm0.nsg13_lv_nmos[cgg] + @n.xc.x1.xd1.xma.nsg13_lv_nmos[cgg] + @n.xc.x1.xd1.xmb.nsg13_lv_nmos[cgg] + @n.xc.x1.xd1.xmc.nsg13_lv_nmos[cgg] + @n.xc.x1.xd1.xmd.nsg13_lv_nmos[cgg]
+let cvg = 4e12*cq
+echo "md_cgg_stage_pf_low = $&cvg"
 let ov1 = v(vg) - v(xc.x1.sp) - @n.xc.x1.xd1.xmd.nsg13_lv_nmos[vth]
 let ov2 = v(vg) - v(xc.x2.sp) - @n.xc.x2.xd1.xmd.nsg13_lv_nmos[vth]
 let ov3 = v(vg) - v(xc.x3.sp) - @n.xc.x3.xd1.xmd.nsg13_lv_nmos[vth]
@@ -72,13 +74,15 @@ let gmrl1 = gm1*rl1
 let gmrl2 = gm2*rl1
 let gmrl3 = gm3*rl1
 let gmid1 = gm1/id1
-echo "rl_kohm = $&rl1"
-echo "pair_id_ua = $&id1"
+let rlk = rl1/1000
+let idu = id1*1e6
+echo "rl_kohm = $&rlk"
+echo "pair_id_ua = $&idu"
 echo "pair_gmid = $&gmid1"
 echo "gmrl1 = $&gmrl1"
 echo "gmrl2 = $&gmrl2"
 echo "gmrl3 = $&gmrl3"
-let iaux = @n.xc.x1.xa1.nsg13_lv_nmos[ids] + @n.xc.x1.xa2.nsg13_lv_nmos[ids]
+let iaux = 1e6*(@n.xc.x1.xa1.nsg13_lv_nmos[ids] + @n.xc.x1.xa2.nsg13_lv_nmos[ids])
 echo "aux_tail_ua = $&iaux"
 let vsa = v(xc.x1.ap)
 echo "aux_source = $&vsa"
@@ -98,6 +102,9 @@ reset
 op
 let ov1 = v(vg) - v(xc.x1.sp) - @n.xc.x1.xd1.xmd.nsg13_lv_nmos[vth]
 echo "md_vov_high1 = $&ov1"
+let cq = @n.xc.x1.xd1.xm0.nsg13_lv_nmos[cgg] + @n.xc.x1.xd1.xma.nsg13_lv_nmos[cgg] + @n.xc.x1.xd1.xmb.nsg13_lv_nmos[cgg] + @n.xc.x1.xd1.xmc.nsg13_lv_nmos[cgg] + @n.xc.x1.xd1.xmd.nsg13_lv_nmos[cgg]
+let cvg = 4e12*cq
+echo "md_cgg_stage_pf_high = $&cvg"
 ac lin 1 300k 300k
 let g_high = db(v(outp)-v(outn))
 echo "gain_max_db = $&g_high"
@@ -136,6 +143,61 @@ let shs = (sh[4]-sh[2])/0.2
 echo "aux_shift_per_v_small = $&shs"
 echo "aux_shift_per_v_p300 = $&shp"
 echo "aux_shift_per_v_m300 = $&shm"
+
+* 10 mV of mixer offset at maximum gain, correction found by a sweep of vc
+alterparam vgv = $vgmax
+reset
+alter VSP dc = 0.005
+alter VSN dc = -0.005
+dc VC -0.9 0.9 0.005
+let vod = v(outp)-v(outn)
+let vnull = 9
+meas dc vnull when vod=0 cross=1
+let fnd = vnull lt 5
+echo "aux_null_found = $&fnd"
+echo "aux_null_vc_minus_vcref = $&vnull"
+let vca = v(vcref)[0] + vnull
+echo "aux_null_vc = $&vca"
+alter VC dc = $&vnull
+op
+let vof = v(outp)-v(outn)
+echo "aux_null_residual_out = $&vof"
+let sh1 = @n.xc.x1.xa1.nsg13_lv_nmos[ids]/(@n.xc.x1.xa1.nsg13_lv_nmos[ids]+@n.xc.x1.xa2.nsg13_lv_nmos[ids])
+let sh2 = @n.xc.x2.xa1.nsg13_lv_nmos[ids]/(@n.xc.x2.xa1.nsg13_lv_nmos[ids]+@n.xc.x2.xa2.nsg13_lv_nmos[ids])
+let sh3 = @n.xc.x3.xa1.nsg13_lv_nmos[ids]/(@n.xc.x3.xa1.nsg13_lv_nmos[ids]+@n.xc.x3.xa2.nsg13_lv_nmos[ids])
+let shmax = max(max(sh1,1-sh1),max(sh3,1-sh3))
+echo "aux_share_at_null1 = $&sh1"
+echo "aux_share_at_null2 = $&sh2"
+echo "aux_share_at_null3 = $&sh3"
+echo "aux_share_at_null_max = $&shmax"
+let lin = shmax le 0.8
+echo "aux_linear_at_null = $&lin"
+let dia = 1e6*(@n.xc.x1.xa1.nsg13_lv_nmos[ids]-@n.xc.x1.xa2.nsg13_lv_nmos[ids])
+echo "aux_diff_ua_at_null1 = $&dia"
+let vtap = v(xc.x1.ap)
+let vtan = v(xc.x1.an)
+echo "aux_tail_vds_at_null1 = $&vtap $&vtan"
+alter VSP dc = -0.005
+alter VSN dc = 0.005
+dc VC -0.9 0.9 0.005
+let vod = v(outp)-v(outn)
+let vnulln = 9
+meas dc vnulln when vod=0 cross=1
+let fnd = vnulln lt 5
+echo "aux_null_neg_found = $&fnd"
+echo "aux_null_neg_vc_minus_vcref = $&vnulln"
+alter VSP dc = 0
+alter VSN dc = 0
+alter VC dc = 0
+
+* input-referred noise at maximum gain, 1 MHz
+noise v(outp,outn) VSP lin 1 1Meg 1Meg 1
+let on = onoise_spectrum
+set onv = "$&on"
+ac lin 1 1Meg 1Meg
+let g1m = abs(v(outp)-v(outn))
+let innv = 1e9*$onv/g1m
+echo "input_noise_nv = $&innv"
 
 * HD3 at 300 mVpp out, low rail
 let amp = 0.3/10^($glow/20)

@@ -1,0 +1,29 @@
+VGA gain against vctrl at 300 kHz, the sweep alone, for the mismatch samples
+.include ../circuits/vga.spice
+.include fixture.spice
+
+Vdd vdd 0 {vdd}
+Iref vdd ibias 10u
+Vctl ctl 0 1.0
+Rctl ctl vctrl 10k
+Vsp srcp vcmo dc 0 ac 0.5
+Vsn srcn vcmo dc 0 ac 0.5 180
+Rsp srcp inp 500
+Rsn srcn inn 500
+Xvga inp inn outp outn vctrl ibias vcmo vdd 0 vga
+Xload outp outn 0 vga_load
+
+.control
+set num_threads=1
+set appendwrite
+shell rm -f gain.txt
+foreach val 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0
+  alter vctl dc = $val
+  ac lin 1 300k 300k
+  let vset = $val
+  let gain = db(v(outp) - v(outn))
+  wrdata gain.txt vset gain
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,28 @@
+VGA residual output offset at maximum gain with 10 mV of differential DC offset from the mixer
+.include ../circuits/vga.spice
+.include fixture.spice
+
+Vdd vdd 0 {vdd}
+Iref vdd ibias 10u
+Vctl ctl 0 1.0
+Rctl ctl vctrl 10k
+Vsp srcp vcmo dc 5m
+Vsn srcn vcmo dc -5m
+Rsp srcp inp 500
+Rsn srcn inn 500
+Xvga inp inn outp outn vctrl ibias vcmo vdd 0 vga
+Xload outp outn 0 vga_load
+
+.control
+set num_threads=1
+tran 2u 1m
+let vout = v(outp) - v(outn)
+let vcdiff = v(xvga.vc) - v(xvga.vcref)
+meas tran vout_avg avg vout from=0.9m to=1m
+meas tran vc_vcref avg vcdiff from=0.9m to=1m
+let vos_mixer_mv = abs(vout_avg) * 1000
+let vc_vcref_mv = vc_vcref * 1000
+echo "vos_mixer_mv = $&vos_mixer_mv"
+echo "vc_vcref_mv = $&vc_vcref_mv"
+.endc
+.end
