@@ -44,7 +44,7 @@ CROSSINGS := ss_hot_low_rwcs ff_hot_low ss_cold_low_pbcs ff_hot_high_pwcs tt_cm_
 crossings: $(STAMP)
 	@mkdir -p build/crossings
 	@for bench in gain hd3 offset; do for corner in $(CROSSINGS); do \
-	  signoff sim crossings/vga_crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1; \
+	  signoff sim crossings/vga_crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
 	  grep -E '^[a-z_0-9]+ [a-z_]+:' build/crossings/$$bench.$$corner.log || tail -3 build/crossings/$$bench.$$corner.log; \
 	done; done
 

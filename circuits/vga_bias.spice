@@ -1,10 +1,10 @@
 * vga_bias: reference distribution, T/R tail current and common-mode references
-.include vga_ota.spice
 
 .subckt vga_bias ibias vbn vbna vbgen vbota vcref vcmo vcmi trs_out trs_in cmb_out cmb_in vdd vss
 
-* reference diode, also the vbgen unit
-XMREF ibias vbgen vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* reference diode
+XMREF ibias vbgen vss vss sg13_lv_nmos w=16u l=8u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+* 128 um2, so its mismatch against the law's copy stays near 0.6%; W/L 2 as the W 4 um, L 2 um units that copy it
 XRG ibias vbgen vss rsil w=1u l=1u b=0
 * gate strap, no DC current
 
@@ -17,8 +17,6 @@ XPB gb pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.
 XPT ts pref vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XPI vbn pref vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * returns twice the 1.25 uA that XPB puts into the resistor
-XPN vbna pref vdd vdd sg13_lv_pmos w=4.8u l=2u ng=1 ad=1.63p as=1.63p pd=10.28u ps=10.28u
-* 3 uA for the vbna diode
 
 * dVgs pair at 1:8 current density, 1.25 uA each
 XMA va va vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -43,8 +41,14 @@ XPX vbn px vdd vdd sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16
 * vbn diode, 12.5 uA
 XNB vbn vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* vbna diode, 3 uA
-XNA vbna vbna vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* vbna, 2 uA a unit from an exact copy of the reference unit
+XNV pv vbgen vss vss sg13_lv_nmos w=16u l=8u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+* the reference device itself, 10 uA at every corner
+XPV pv pv vdd vdd sg13_lv_pmos w=20u l=4u ng=5 ad=3.4p as=4.08p pd=22.72u ps=27.36u
+* five 4 um fingers against one, L 4 um for output resistance
+XPW vbna pv vdd vdd sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNA vbna vbna vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* the stages' auxiliary tail unit
 
 * vbota, two stacked divisions
 XO1 pd vbgen o1 vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -55,7 +59,10 @@ XOQ1 q1 pd vdd vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.6
 XOQ2 q2 pd q1 vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XOQ3 vbota pd q2 vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * weak-inversion stack, 1/96 of the diode
-XNO vbota vbota vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNO1 vbota vbota vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNO2 vbota vbota vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNO3 vbota vbota vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* three units share the stack current, about 2 nA a unit, a third of gm_ota for the tripled forward gain
 
 * replica load at 1/6 of a stage side
 XRR1 vdd r1 vss rsil w=1u l=760u b=0
@@ -64,29 +71,34 @@ XRR3 r2 r3 vss rsil w=1u l=760u b=0
 XRR4 r3 r4 vss rsil w=1u l=760u b=0
 XRR5 r4 r5 vss rsil w=1u l=760u b=0
 XRR6 r5 vcmi vss rsil w=1u l=760u b=0
-XRP vcmi vcmi rs vss sg13_lv_nmos w=12u l=0.3u ng=2 ad=1.74p as=2.04p pd=1.2u ps=1.4u
-* pair replica at the stage current density, so the tail sees the stage source voltage
+XRP vcmi vcmi rs vss sg13_lv_nmos w=16u l=0.3u ng=3 ad=3.04p as=3.71p pd=17.35u ps=23.95u
+* 16 um at one tail unit, the stage pair's 96 um at six, so the tail sees the stage source voltage
 XRT rs vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRA1 vcmi vbna ra1 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRA2 vcmi vbna ra1 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRA3 ra1 vbna vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* two units in parallel over one in series, 2/3 of a unit: 2 uA, the auxiliary share of a side (12 uA) at 1/6
+* auxiliary share of a side at 1/6, one unit of the six
+XRAX vcmi vcref ra vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* one finger of the stage's auxiliary device at its current, so the unit sees the stage's tail Vds
+XRAT ra vbna vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * vcmo buffer, two stages
 XB1 bo vcmi bt vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XB2 bm cmb_in bt vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XB3 bm bm vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XB4 bo bm vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XBT bt vbna vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XBP cmb_out bo vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.36p as=1.7p pd=1.0u ps=1.2u
-XBS cmb_out vbna vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XBT bt vbna vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* one vbna unit, 2 uA
+XBP cmb_out bo vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+* density of XB3 at four times its current, so bo sits at bm and the buffer has no systematic offset
+XBS1 cmb_out vbna vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XBS2 cmb_out vbna vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* two vbna units, 4 uA: the output pole stays far enough above the crossover for 60 degrees
 XBC bo bz cap_cmim w=30u l=30u
 XBZ bz cmb_out vss rsil w=1u l=1400u b=0
 * Miller capacitor 1.35 pF with a 10 kohm zero resistor
 XBR cmb_out vcmo vss rsil w=2u l=140u b=0
 * 500 ohm isolates the load capacitance from the loop
 
-* vcref from the offset OTA replica
-XREF vcmi vcmi vcref vcref vbota vdd vss vga_ota
+* vcref on the replica output common mode
+XRC vcmi vcref vss rsil w=1u l=10u b=0
+* vcref at the stage output common mode keeps the auxiliary pair saturated and its tails out of triode for either sign of correction
 
 .ends vga_bias

@@ -8,56 +8,75 @@
 * Taylor currents
 Xlaw vctrl refp refn rip rin vbgen vio vii vdd vss vga_law
 
-* replica input string, D through R_A centred on the mixer common mode
-* R_A / 2 = 7 units; the strings share one rppd unit, so R_B / R_A is a ratio of counts
-XRA1 rip ra1 vss rppd w=1u l=8u b=0
-XRA2 ra1 ra2 vss rppd w=1u l=8u b=0
-XRA3 ra2 ra3 vss rppd w=1u l=8u b=0
-XRA4 ra3 ra4 vss rppd w=1u l=8u b=0
-XRA5 ra4 ra5 vss rppd w=1u l=8u b=0
-XRA6 ra5 ra6 vss rppd w=1u l=8u b=0
-XRA7 ra6 vcm vss rppd w=1u l=8u b=0
-XRA8 vcm ra8 vss rppd w=1u l=8u b=0
-XRA9 ra8 ra9 vss rppd w=1u l=8u b=0
-XRA10 ra9 ra10 vss rppd w=1u l=8u b=0
-XRA11 ra10 ra11 vss rppd w=1u l=8u b=0
-XRA12 ra11 ra12 vss rppd w=1u l=8u b=0
-XRA13 ra12 ra13 vss rppd w=1u l=8u b=0
-XRA14 ra13 rin vss rppd w=1u l=8u b=0
+* replica input string, D through R_A = 2 x 10 units centred on the mixer common mode
+* The strings share one rppd unit, so R_B / R_A is a ratio of counts: 2.2 a stage puts the chain law at
+* -1 to 39.5 dB, 1 dB under the first plan, because the ceiling at fast_hot is about 41 dB.
+XRA1 rip ra1 vss rppd w=1u l=6u b=0
+XRA2 ra1 ra2 vss rppd w=1u l=6u b=0
+XRA3 ra2 ra3 vss rppd w=1u l=6u b=0
+XRA4 ra3 ra4 vss rppd w=1u l=6u b=0
+XRA5 ra4 ra5 vss rppd w=1u l=6u b=0
+XRA6 ra5 ra6 vss rppd w=1u l=6u b=0
+XRA7 ra6 ra7 vss rppd w=1u l=6u b=0
+XRA8 ra7 ra8 vss rppd w=1u l=6u b=0
+XRA9 ra8 ra9 vss rppd w=1u l=6u b=0
+XRA10 ra9 vcm vss rppd w=1u l=6u b=0
+XRA11 vcm ra11 vss rppd w=1u l=6u b=0
+XRA12 ra11 ra12 vss rppd w=1u l=6u b=0
+XRA13 ra12 ra13 vss rppd w=1u l=6u b=0
+XRA14 ra13 ra14 vss rppd w=1u l=6u b=0
+XRA15 ra14 ra15 vss rppd w=1u l=6u b=0
+XRA16 ra15 ra16 vss rppd w=1u l=6u b=0
+XRA17 ra16 ra17 vss rppd w=1u l=6u b=0
+XRA18 ra17 ra18 vss rppd w=1u l=6u b=0
+XRA19 ra18 ra19 vss rppd w=1u l=6u b=0
+XRA20 ra19 rin vss rppd w=1u l=6u b=0
 
-* reference string, N through R_B = 2 x 16 units centred on the same node
-XRB1 refp rb1 vss rppd w=1u l=8u b=0
-XRB2 rb1 rb2 vss rppd w=1u l=8u b=0
-XRB3 rb2 rb3 vss rppd w=1u l=8u b=0
-XRB4 rb3 rb4 vss rppd w=1u l=8u b=0
-XRB5 rb4 rb5 vss rppd w=1u l=8u b=0
-XRB6 rb5 rb6 vss rppd w=1u l=8u b=0
-XRB7 rb6 rb7 vss rppd w=1u l=8u b=0
-XRB8 rb7 rb8 vss rppd w=1u l=8u b=0
-XRB9 rb8 rb9 vss rppd w=1u l=8u b=0
-XRB10 rb9 rb10 vss rppd w=1u l=8u b=0
-XRB11 rb10 rb11 vss rppd w=1u l=8u b=0
-XRB12 rb11 rb12 vss rppd w=1u l=8u b=0
-XRB13 rb12 rb13 vss rppd w=1u l=8u b=0
-XRB14 rb13 rb14 vss rppd w=1u l=8u b=0
-XRB15 rb14 rb15 vss rppd w=1u l=8u b=0
-XRB16 rb15 vcm vss rppd w=1u l=8u b=0
-XRB17 vcm rb17 vss rppd w=1u l=8u b=0
-XRB18 rb17 rb18 vss rppd w=1u l=8u b=0
-XRB19 rb18 rb19 vss rppd w=1u l=8u b=0
-XRB20 rb19 rb20 vss rppd w=1u l=8u b=0
-XRB21 rb20 rb21 vss rppd w=1u l=8u b=0
-XRB22 rb21 rb22 vss rppd w=1u l=8u b=0
-XRB23 rb22 rb23 vss rppd w=1u l=8u b=0
-XRB24 rb23 rb24 vss rppd w=1u l=8u b=0
-XRB25 rb24 rb25 vss rppd w=1u l=8u b=0
-XRB26 rb25 rb26 vss rppd w=1u l=8u b=0
-XRB27 rb26 rb27 vss rppd w=1u l=8u b=0
-XRB28 rb27 rb28 vss rppd w=1u l=8u b=0
-XRB29 rb28 rb29 vss rppd w=1u l=8u b=0
-XRB30 rb29 rb30 vss rppd w=1u l=8u b=0
-XRB31 rb30 rb31 vss rppd w=1u l=8u b=0
-XRB32 rb31 refn vss rppd w=1u l=8u b=0
+* reference string, N through R_B = 2 x 22 units, 150 mV at the top of the law
+XRB1 refp rb1 vss rppd w=1u l=6u b=0
+XRB2 rb1 rb2 vss rppd w=1u l=6u b=0
+XRB3 rb2 rb3 vss rppd w=1u l=6u b=0
+XRB4 rb3 rb4 vss rppd w=1u l=6u b=0
+XRB5 rb4 rb5 vss rppd w=1u l=6u b=0
+XRB6 rb5 rb6 vss rppd w=1u l=6u b=0
+XRB7 rb6 rb7 vss rppd w=1u l=6u b=0
+XRB8 rb7 rb8 vss rppd w=1u l=6u b=0
+XRB9 rb8 rb9 vss rppd w=1u l=6u b=0
+XRB10 rb9 rb10 vss rppd w=1u l=6u b=0
+XRB11 rb10 rb11 vss rppd w=1u l=6u b=0
+XRB12 rb11 rb12 vss rppd w=1u l=6u b=0
+XRB13 rb12 rb13 vss rppd w=1u l=6u b=0
+XRB14 rb13 rb14 vss rppd w=1u l=6u b=0
+XRB15 rb14 rb15 vss rppd w=1u l=6u b=0
+XRB16 rb15 rb16 vss rppd w=1u l=6u b=0
+XRB17 rb16 rb17 vss rppd w=1u l=6u b=0
+XRB18 rb17 rb18 vss rppd w=1u l=6u b=0
+XRB19 rb18 rb19 vss rppd w=1u l=6u b=0
+XRB20 rb19 rb20 vss rppd w=1u l=6u b=0
+XRB21 rb20 rb21 vss rppd w=1u l=6u b=0
+XRB22 rb21 vcm vss rppd w=1u l=6u b=0
+XRB23 vcm rb23 vss rppd w=1u l=6u b=0
+XRB24 rb23 rb24 vss rppd w=1u l=6u b=0
+XRB25 rb24 rb25 vss rppd w=1u l=6u b=0
+XRB26 rb25 rb26 vss rppd w=1u l=6u b=0
+XRB27 rb26 rb27 vss rppd w=1u l=6u b=0
+XRB28 rb27 rb28 vss rppd w=1u l=6u b=0
+XRB29 rb28 rb29 vss rppd w=1u l=6u b=0
+XRB30 rb29 rb30 vss rppd w=1u l=6u b=0
+XRB31 rb30 rb31 vss rppd w=1u l=6u b=0
+XRB32 rb31 rb32 vss rppd w=1u l=6u b=0
+XRB33 rb32 rb33 vss rppd w=1u l=6u b=0
+XRB34 rb33 rb34 vss rppd w=1u l=6u b=0
+XRB35 rb34 rb35 vss rppd w=1u l=6u b=0
+XRB36 rb35 rb36 vss rppd w=1u l=6u b=0
+XRB37 rb36 rb37 vss rppd w=1u l=6u b=0
+XRB38 rb37 rb38 vss rppd w=1u l=6u b=0
+XRB39 rb38 rb39 vss rppd w=1u l=6u b=0
+XRB40 rb39 rb40 vss rppd w=1u l=6u b=0
+XRB41 rb40 rb41 vss rppd w=1u l=6u b=0
+XRB42 rb41 rb42 vss rppd w=1u l=6u b=0
+XRB43 rb42 rb43 vss rppd w=1u l=6u b=0
+XRB44 rb43 refn vss rppd w=1u l=6u b=0
 
 * replica, unloaded, both auxiliary gates on vcref
 Xrep rip rin rop ron vgr vcref vcref vbn vbna vdd vss vga_stage

@@ -86,8 +86,9 @@ XTV15 xtv14 vbgen xtv15 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.6
 XTV16 xtv15 vbgen vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * output stage
-* twelve times the mirror's W/L at twelve times its current, so n1 rests near the mirror diode voltage
-XM6 out n1 vss vss sg13_lv_nmos w=4.8u l=10u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
+* It also sinks the four stages' gate-ladder currents (about 12 uA at tt), so it has fifty times the mirror's
+* W/L: n1 rests near the mirror diode voltage with the ladders on.
+XM6 out n1 vss vss sg13_lv_nmos w=19.2u l=10u ng=4 ad=3.26p as=4.9p pd=22.5u ps=30.0u
 * pull-up, six units of the 0.625 uA diode: 3.75 uA in weak inversion, saturated at 0.12 V under vdd
 XP7D vb7 vb7 vdd vdd sg13_lv_pmos w=20u l=2u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
 * 16 vbgen units in series, 0.625 uA

@@ -1,13 +1,153 @@
 Design notes
 ============
 
-Each design failure met while the first cut was built, with its cause and the fix. Figures are from ngspice runs of
-the schematic through ``signoff sim`` or from the block benches in ``benches/blocks``, at the corner named.
-Attempts that were not kept (the control-law searches, the high-gain servo, the gate ladder and the forced-vg
-sweeps) ran on scratch copies of the schematic; their decks are not part of the project.
+Each design failure met while the VGA was built, with its cause and the fix. Figures are from ngspice runs of the
+schematic through ``signoff sim``, either of the sign-off benches or of the block benches in ``benches/blocks``
+(``signoff sim benches/blocks/blocks.toml BENCH``), at the corner named. The second revision (gain servo on a
+replica stage) comes first; the first cut's notes follow it.
 
-Signal path
------------
+Second revision: control law
+----------------------------
+
+Absolute scale of the law
+  x = (vctrl - 0.6 V) / V_X needs an absolute centre and scale, and the only reference is the bench current. Both
+  are now the bench current times rsil, so their ratio holds. rsil moves -2.6% at slow_cold and +1.5% at fast_hot
+  against tt, because its wcs corner is paired with -20 C and its bcs corner with 85 C; rppd would have moved 10%.
+  At the crossings that pair rsil against temperature the product moves -26% to +35% and the law misses (case B1 of
+  the design review).
+
+Equation-level law
+  scripts/law_sweep.py (``make law``) sweeps the N / D law through three stages with the built ratio. With the
+  square terms it prints a span of 41.0 dB and 0.20 dB of dB-linearity error; without them (N / D = (1 + x) / (1 - x))
+  0.44 dB. With V_X and the centre scaled together by -2.6% and +1.5% (the sign-off corners' rsil) the span is 42.0
+  and 40.4 dB; with +35% and -26.5% (two crossings) it is 30.5 and 52.6 dB.
+
+Reference copy
+  A master of five vbgen units in series moved -5.9% at slow_cold and +5.2% at fast_hot against the bench current
+  (body effect in the stack, and drain voltages other than the diode's), which put the law block's span at 41.5,
+  40.2 and 36.2 dB at slow_cold, tt and fast_hot. The master is now a 1:1 copy of the reference diode with its drain
+  held at the diode's own Vds by a self-biased cascode, divided by matched PMOS units.
+
+Reference mismatch
+  With the 8 um2 reference diode, the copy's mismatch gave a sigma of 2.5% on the law's scale and 2.4 dB on the span
+  in 30 samples of the law block at tt. The reference diode in vga_bias and the law's master are now W 16 um,
+  L 8 um (W/L as before), which brought the span sigma to 0.53 dB.
+
+Zero-current state of the self-biased cascode
+  The master's cascode bias depends on the master's own current, and the block could rest with no current. A
+  start-up device injects a quarter unit until the master runs and is then cut off.
+
+V-I loop margin
+  The first estimate of the V-I converter's margin came from the overshoot of a step (69 degrees), but the
+  double-injection probe gave 4 to 14 degrees at tt: the 1 MHz crossover sat on the pole at x, which carries the
+  gates of the pass units. A lower tail current, a larger Miller capacitor (4 pF) with a 50 kohm zero resistor and a
+  loop-opening port (vio, vii) fixed it; the probe gives 65 degrees or more at vctrl 0.2, 0.6 and 1.0 V at every
+  corner.
+
+Copies of the squarer inputs
+  Long NMOS copies (W 2 um, L 40 um) whose drains sat 0.3 to 0.5 V above their diode ran 4 to 13% high in weak
+  inversion, so the square term came out 10% of I0 too large and the span at tt fell to 37.0 dB. Every NMOS copy
+  is now cascoded at its diode's drain voltage.
+
+Span compression in the squarers
+  With N = I0 + P and P = I0 (1 + x)^2 from the squarer, any squarer gain error lands on the linear term too. N and D
+  are now built as I0 (1 +- x) straight from the V-I converter plus (P + Q)/2 - I0, so the squarers carry only the
+  square term and its pedestal. The squarer tails were moved to 0.6 V of Vsg so the loop devices keep 0.26 V or more
+  of Vsd at tt.
+
+Node names
+  ngspice node names ignore case, so a node gP in the squarer was the amplifier's gp. The squarer's nodes carry the
+  prefixes cp_ and cq_.
+
+Servo amplifier gain
+  A mirror-loaded pair gives about 30 dB here, because thin-oxide devices in weak inversion have gm/gds of only 64
+  to 77 even at L 20 to 40 um. The servo is a folded-cascode differential-difference stage with an NMOS
+  common-source second stage: 83 to 85 dB at tt and the corners with out at 0.5 V.
+
+Servo amplifier margin
+  The first sizes gave 54 degrees at 2 pF and 38 degrees at 8 pF: the tail nodes of the L 50 um input pairs made a
+  pole near 1 MHz and the output mirror's doublet sat at 150 kHz, next to the crossover. The mirror was made 16 times
+  larger (doublet near 10 kHz) and the Miller capacitor 6.3 pF. A zero resistor of 200 or 300 kohm showed a good
+  margin at the first 0 dB crossing while the loop gain rose above 0 dB again near 1 MHz; the servo bench reads the
+  first and last crossings and the gain margin, and the resistor is 85 kohm.
+
+Servo amplifier offset when hot
+  At fast_hot the servo has -0.56 mV of systematic offset (mean -0.63 mV over 30 samples, sigma 0.30 mV). A gate
+  current of the 1,600 um2 mirror devices at 85 C is the likely cause; it was not confirmed. It moves the chain by
+  about 0.2 dB at the bottom of the law.
+
+Second revision: signal path
+----------------------------
+
+Ceiling against pair headroom
+  Input and output common mode are both vcmo, so the pair's Vds equals its Vgs. A sweep of 19 pair sizes at
+  fast_hot and ff, 85 C, 1.08 V found none whose Vgs leaves 0.10 V of Vds at the minimum-gain peak and whose gain
+  with infinite degeneration exceeds 42.5 dB: 96 um by 0.3 um gives 42.7 dB and 0.243 V of Vgs, 144 um by 0.45 um
+  gives 44.6 dB but 0.216 V. The pair is 96 um by 0.3 um, and the chain's ceiling (vg at vdd - 0.1 V) is about
+  40 dB at fast_hot against 43.4 dB at tt and 42.9 dB at slow_cold (chain block bench). The law was moved 1 dB down,
+  which is the plan's fallback; moving it down raises stage 1's swing at the bottom, so the pair Vds at the
+  fast_hot floor stays at 0.06 to 0.07 V.
+
+Segments on one gate
+  With segments 0, a, b and b2 ordered by their W R products on the one gate vg, the bare top device carried 9% of
+  the degeneration current at floor + 1.3 dB and 24 to 41% between 4 and 16 dB, and segment a conducted as much as
+  segment 0: -23 to -38 dBc at slow_cold with vg forced. In weak inversion a segment's conductance scales with its
+  W/L at any gate voltage. Each stage now has an upward gate ladder: the bare device stays on vg and the segments sit
+  one step (a vbn copy through 26.6 kohm of rsil, 68 to 116 mV, about 2.5 n UT at every temperature) above each
+  other. The first ladder sizing (segments 0.25, 0.3 and 0.3 of RD) ran out of segment conductance, so the bare
+  device carried 17 to 30% at 8 to 12 dB (-34 dBc); the segments are now 0.09, 0.35, 0.6 and 1.2 of RD.
+
+Ladder sink on vg
+  The ladder's current was first returned at vg by NMOS sinks. Near the top of the law at fast_hot the ladder's
+  PMOS source runs out of headroom while the sinks do not, so four stages pulled about 12 uA out of vg, more than the
+  servo's 3.75 uA pull-up: the servo stuck at vg = 0.80 V and the chain topped out at 34.6 dB (span 36.0 dB). The
+  ladder current now returns through vg into the servo's output device, which was widened to sink it.
+
+Floor measured at vg = 0 V
+  Segment 0 sits four ladder steps above vg, so it already conducts at vg = 0.15 V, and the chain bench takes the
+  floor with vg at 0 V.
+
+Second revision: offset loop and bias
+-------------------------------------
+
+Range against forward gain
+  With the auxiliary tail raised to 24 uA and its degeneration raised to 68 kohm to keep the forward gain, 11 to
+  13.5 uA of correction needed about 0.6 V of vc - vcref, and vcref (the replica OTA's balance point, vdd - Vsg) was
+  1.09 V at fast_hot with vdd at 1.32 V. One polarity of a 10 mV mixer offset was never cancelled: 350 mV stayed at
+  the output at tt. vcref is now strapped to vcmi, the auxiliary pair is 12 um by 1 um in weak inversion with
+  16 kohm of degeneration (about 0.18 V for 13.5 uA), and the OTA runs at about 2.5 nA so the high-pass corner
+  stays near its old value.
+
+Auxiliary tail current
+  vbna came from a width-ratio PMOS path and moved 16.4 to 31.8 uA over the corners for a nominal 24 uA. It is now
+  an exact copy of the reference device divided by PMOS units. The tails still move about 13%, because the 2 uA
+  unit sits deep in weak inversion and the tails see other drain voltages than its diode.
+
+vcmi tracking
+  The stages' output common mode sat -9.5 mV (tt), -0.9 mV (slow_cold) and -17.6 mV (fast_hot) from vcmo, which
+  put stages 2 and 3's sources 8 to 14 mV under the replica's. The vcmi replica now has a pair finger at the
+  stage's current density and one finger of the auxiliary device on one tail unit, and the stages sit within
+  0.5 mV of vcmo at the three corners.
+
+vcmo buffer
+  The buffer had 2.2 to 3.9 mV of systematic offset (its output device at another current density than the mirror).
+  With the output device at the mirror's density and 2 uA of output current the offset fell to 0.6 mV, but the
+  buffer's margin fell to 51 degrees at tt; two units (4 uA) in the output stage bring it to 66 degrees.
+
+Reference diode
+  The reference diode is now W 16 um, L 8 um, which moves vbgen; the W 4 um, L 2 um units that copy it elsewhere
+  (servo and bias) carry a little other current than 10 uA, which none of them depends on.
+
+Second revision: benches
+------------------------
+
+Gain bench run time
+  The second revision's netlist takes about 3 s for each operating point (dynamic gmin stepping every time), so the
+  gain bench takes about 8 minutes a corner. The mismatch rows use a bench of their own, the gain sweep without the
+  diagnostics and the loaded sweep.
+
+First cut: signal path
+----------------------
 
 Pair length 0.18 um
   The output resistance of the pair was only 8 to 10 kohm at Vds = Vgs, and maximum gain fell to 37.8 dB at
@@ -36,8 +176,8 @@ Mid-gain HD3
   quarter to turn on still works in weak inversion while its conductance is comparable to RD's. Segments of
   growing size, the smallest first, each in series with rsil, are the next step. The row hd3_mid_gain is pending.
 
-Bias
-----
+First cut: bias
+---------------
 
 vcmi replica on a bare tail unit
   The replica's tail sat at Vds 0.71 V instead of 0.31 V, channel-length modulation added 15% current and vcmi was
@@ -51,8 +191,8 @@ T/R servo with a PMOS injector
 vbota division
   Three stacked 1 um by 4 um devices gave 13 nA. With 8 um lengths the unit carries 6.4 nA at tt.
 
-Offset loop
------------
+First cut: offset loop
+----------------------
 
 OTA polarity
   The device on the output side of the mirror had its gate on inp, so the loop latched with vc at 0.27 V. inp now
@@ -66,8 +206,8 @@ Capacitor area
   The plan's 4,300 um2 assumed the full oxide capacitance, but the thick-oxide gate reaches only 68 to 93% of it
   at vcref. The capacitor is 4,800 um2, which keeps the slow_cold corner under 3 kHz at balance.
 
-Control law
------------
+First cut: control law
+----------------------
 
 Current copy in triode
   The copy of I4 that closes the squarer's loop sat on vl with 65 mV across it, which broke I3 - I4 = I_in. It is

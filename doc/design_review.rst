@@ -1,12 +1,14 @@
 Design review
 =============
 
-The plan was reviewed twice before design, by readers who had no part in it and got only the specification and the
-plan. They worked concrete cases through it by hand, in equation-level Python and, in the second round, with
+The plan was reviewed before design by readers who had no part in it and got only the specification and the
+plan. They worked concrete cases through it by hand, in equation-level Python and, from the second round on, with
 single-device runs of the kit's models. The first round (R1 to R9) led to the conductance servo, the T/R tail bias,
 the vcmo reference, the vcref replica and the thick-oxide integrating capacitor. The second round (N1 onward) looked
-for faults in exactly those new parts. A third set of cases (P1 to P5) came from a reading of the revised plan with
-no simulation. No limit of the specification was eased for any of them.
+for faults in exactly those new parts, and a set of cases (P1 to P5) came from a reading of the revised plan with no
+simulation. After the first cut, the plan's second revision (a gain servo on a replica stage) got a third round
+(G1 to G6). Cases B1 to B4 were found while the second revision was built, in the block benches. No limit of the
+specification was eased for any of them.
 
 Severity is serious where a binding row would be missed, moderate where a stretch row or a margin is at risk, and
 minor where only the wording of the plan was wrong. Figures quoted for the built circuit come from the schematic, in the
@@ -301,3 +303,32 @@ Cases found while the second revision was built
        ratios (a bandgap from the kit's pnpMPA on the bench current) is the fix we see; the crossing stays on the
        pending list.
      - law block bench at every corner and crossing; make crossings
+   * - B2
+     - MD segments on one gate cannot turn on one after another. In weak inversion every segment's conductance
+       scales with its W/L at any gate voltage, so the bare top device (W/L 96 a quarter) carried 9% of the
+       degeneration current at the law's bottom and 24 to 41% between 4 and 16 dB of chain gain: -23 to -38 dBc at
+       slow_cold with vg forced. Holding the bare device under 1% while segment 0 is saturated needs about 600
+       times its squares in segment 0.
+     - serious
+     - An upward gate ladder in each stage: the bare device keeps vg, so the ceiling holds, and the segments sit
+       one step (about 2.5 n UT, a T/R_rsil current through rsil) apart above it, so each is off by about 12 times
+       until the one below it has turned on. The ladder's source and sink are equal, so no current flows into vg.
+     - hd3_vg block bench at every corner; hd3 bench (hd3_min_gain, hd3_mid_gain) printing each segment's share
+   * - B3
+     - Input and output common mode are both vcmo, so the pair's Vds equals its Vgs. A pair with enough Vgs for
+       0.10 V of Vds at the minimum-gain peak at ff, 85 C, 1.08 V reaches only about 42.7 dB with infinite
+       degeneration, so the chain's ceiling at fast_hot (vg at vdd - 0.1 V) is about 40.6 dB, not 42.5 dB.
+     - serious
+     - The plan's fallback: the law runs 1 dB lower (R_B / R_A of 2.2 a stage). The pair Vds at the minimum-gain
+       peak at fast_hot stays under the 0.10 V budget (0.06 to 0.07 V near the floor).
+     - chain block bench (ceiling and floor at every corner); hd3 bench printing the smallest pair Vds
+   * - B4
+     - The offset range and the high-pass corner pull against each other. With the auxiliary degeneration raised
+       to keep the forward gain, 11 uA of correction needs about 0.6 V of vc - vcref, and vcref, the OTA's own
+       balance point vdd - Vsg, sat 1.09 V at fast_hot with vdd at 1.32 V, so one polarity of a 10 mV mixer offset
+       was never cancelled (350 mV left at the output at tt).
+     - serious
+     - vcref is strapped to vcmi, the stages' output common mode, so the auxiliary pair swings either way from
+       the middle of its range. The auxiliary degeneration is 16 kohm (13.5 uA at about 0.18 V) and the OTA runs at
+       about 2.5 nA, a third of before, so the high-pass corner stays near 1.4 to 2.8 kHz.
+     - offset_mixer row at every corner; ac_max (hp_corner and its stretch row)

@@ -5,7 +5,7 @@ import numpy as np
 
 CENTRE = 0.6             # vctrl where N = D
 V_X = 0.988              # vctrl span of x = 1
-RATIO_DB = 7.2           # 20 log(R_B / R_A), the law's centre a stage
+RATIO_DB = 6.848         # 20 log(R_B / R_A) for the built ratio of 2.2, the law's centre a stage
 STAGE3_LOSS_DB = 1.6     # the 50 kohm output load on stage 3, absent on the replica
 
 

@@ -47,9 +47,11 @@ def tables(folders):
 
 
 def gain_records(folder):
-    """gain.txt of each corner under a run's spec/gain folder, as (corner, vctrl, gain_db)."""
+    """gain.txt of each corner and mismatch sample under a run's spec/gain and spec/gain_mismatch, as (corner, vctrl, gain_db)."""
     found = []
-    for path in sorted((folder / "spec" / "gain").glob("*/gain.txt")):
+    paths = sorted((folder / "spec" / "gain").glob("*/gain.txt"))
+    paths += [path for path in sorted((folder / "spec" / "gain_mismatch").glob("*/gain.txt")) if "sample" in path.parent.name]
+    for path in paths:
         table = np.loadtxt(path, ndmin=2)
         found.append((path.parent.name, table[:, 1], table[:, 3]))
     return found

@@ -13,7 +13,7 @@ XB ibias vbn vbna vbgen vbota vcref vcmo vcmi trs trs cmb cmb vdd 0 vga_bias
 VMN dn 0 0.4
 XUN dn vbn 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 VMA da 0 0.4
-XUA da vbna 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XUA da vbna 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 VMG dg 0 0.5
 XUG dg vbgen 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 VMO do 0 0.3
@@ -36,6 +36,12 @@ echo "unit_vbna_ua = $&ivbna"
 echo "unit_vbgen_ua = $&ivbgen"
 echo "unit_vbota_na = $&ivbota"
 echo "bias_supply_ua = $&ibias_total"
+let icopy = 1e6*@n.xb.xnv.nsg13_lv_nmos[ids]
+let idia = 1e6*@n.xb.xna.nsg13_lv_nmos[ids]
+echo "vbna_copy_ua = $&icopy"
+echo "vbna_diode_ua = $&idia"
+echo "vbna = $&v(vbna)"
+echo "pv = $&v(xb.pv)"
 echo "vcmi = $&v(vcmi)"
 echo "vcmo = $&v(vcmo)"
 let dvcm = 1000*(v(vcmo)-v(vcmi))

@@ -35,7 +35,8 @@ let vgmax = v(vdd) - 0.1
 set vgmax = "$&vgmax"
 
 * floor and ceiling
-alter VG dc = 0.15
+* The floor is taken at vg = 0 V, where even segment 0 on the top of the ladder is off.
+alter VG dc = 0
 ac lin 1 300k 300k
 let g = db(v(outp)-v(outn))
 set gfloor = "$&g"
@@ -47,11 +48,29 @@ set gtop = "$&g"
 echo "ceiling_db = $gtop"
 let gb = $gfloor + 1.3
 set gbottom = "$&gb"
+let gb1 = $gfloor + 1
+set gb1 = "$&gb1"
+let gb2 = $gfloor + 2
+set gb2 = "$&gb2"
+
+* chain gain against vg in 20 mV steps, ladder step dV of stage 1
+foreach vsw 0.00 0.02 0.04 0.06 0.08 0.10 0.12 0.14 0.16 0.18 0.20 0.22 0.24 0.26 0.28 0.30 0.32 0.34 0.36 0.38 0.40 0.42 0.44 0.46 0.48 0.50 0.52 0.54 0.56 0.58 0.60 0.62 0.64 0.66 0.68 0.70 0.72 0.74 0.76 0.78 0.80 0.82 0.84 0.86 0.88 0.90 0.92 0.94 0.96 0.98 1.00 1.02 1.04 1.06 1.08 1.10 1.12 1.14 1.16 1.18 1.20 1.22
+ if $vsw le $vgmax
+  alter VG dc = $vsw
+  op
+  let dvl = (v(xc.x1.g0) - v(vg))/4
+  set dvl = "$&dvl"
+  set vgn = "$&v(vg)"
+  ac lin 1 300k 300k
+  let g = db(v(outp)-v(outn))
+  echo "law vg_source $vsw vg $vgn gain_db $&g ladder_dv $dvl"
+ end
+end
 
 * vg for each chain gain, bisection of ten steps
 set targets = ( 0 5 10 15 20 25 30 35 40 )
 foreach t $targets
- set lo = 0.15
+ set lo = 0
  set hi = $vgmax
  repeat 10
   let mid = ($lo + $hi)/2
@@ -70,16 +89,16 @@ foreach t $targets
 end
 
 * HD3 at 300 mVpp out: floor, law bottom, every 4 dB and the top
-* -100 stands for the floor (vg 0.15 V), 100 for the top (vg = vdd - 0.1 V)
-set points = ( -100 $gbottom 4 8 12 16 20 24 28 32 36 40 100 )
+* -100 stands for the floor (vg 0 V), 100 for the top (vg = vdd - 0.1 V)
+set points = ( -100 $gb1 $gbottom $gb2 4 8 12 16 20 24 28 32 36 40 100 )
 foreach t $points
- set vv = 0.15
+ set vv = 0
  if $t > 50
   set vv = $vgmax
  end
  if $t > -50
   if $t < 50
-   set lo = 0.15
+   set lo = 0
    set hi = $vgmax
    repeat 10
     let mid = ($lo + $hi)/2
@@ -98,6 +117,13 @@ foreach t $points
   end
  end
  alter VG dc = $vv
+ op
+ let vgn = v(vg)
+ let dvq = (v(xc.x1.g0) - v(vg))/4
+ let tsd = v(vdd) - v(xc.x1.g0)
+ set vgn = "$&vgn"
+ set dvq = "$&dvq"
+ set tsd = "$&tsd"
  ac lin 1 1Meg 1Meg
  let g = db(v(outp)-v(outn))
  set gnow = "$&g"

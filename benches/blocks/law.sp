@@ -100,6 +100,36 @@ foreach val 0.2 1.0
   let c_nu = 1e9*@n.xdut.xnub.nsg13_lv_nmos[ids]
   echo "trace vctrl $val : nA l1 $&c_l1 na $&c_na prn $&c_prn pr1 $&c_pr1 ons $&c_ons pu $&c_pu ond $&c_ond kp1 $&c_kp1 kp3 $&c_kp3 nu $&c_nu"
   echo "trace vctrl $val : iu_pct $&t_iu x_mv $&t_vx na_pct $&t_na nb_pct $&t_nb p_pct $&t_p q_pct $&t_q s_of_i0_pct $&t_s nsum_pct $&t_ns dsum_pct $&t_ds n_pct $&t_n d_pct $&t_d"
+  let e_nb = 100*(@n.xdut.xnbb.nsg13_lv_nmos[ids]/abs(@n.xdut.xpx1.nsg13_lv_pmos[ids]) - 1)
+  let e_na = 100*(@n.xdut.xnab.nsg13_lv_nmos[ids]/(abs(@n.xdut.xpa1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xpa2.nsg13_lv_pmos[ids]) - @n.xdut.xnbxb.nsg13_lv_nmos[ids]) - 1)
+  let e_p = 100*(pp*@n.xdut.xkp3.nsg13_lv_nmos[ids]/(@n.xdut.xkp1.nsg13_lv_nmos[ids]*@n.xdut.xkp2.nsg13_lv_nmos[ids]) - 1)
+  let e_q = 100*(qq*@n.xdut.xkq3.nsg13_lv_nmos[ids]/(@n.xdut.xkq1.nsg13_lv_nmos[ids]*@n.xdut.xkq2.nsg13_lv_nmos[ids]) - 1)
+  let e_np = 100*(i(vnp)/(3*abs(@n.xdut.xond.nsg13_lv_pmos[ids])) - 1)
+  let e_nn = 100*(-i(vnn)/(3*abs(@n.xdut.xond.nsg13_lv_pmos[ids])) - 1)
+  let e_dp = 100*(i(vdp)/(3*abs(@n.xdut.xodd.nsg13_lv_pmos[ids])) - 1)
+  let e_dn = 100*(-i(vdn)/(3*abs(@n.xdut.xodd.nsg13_lv_pmos[ids])) - 1)
+  let e_ons = 100*(abs(@n.xdut.xons.nsg13_lv_pmos[ids])/@n.xdut.xnub.nsg13_lv_nmos[ids] - 1)
+  let e_r = 100*((@n.xdut.xrr1.nsg13_lv_nmos[ids] + @n.xdut.xrr2.nsg13_lv_nmos[ids])/@n.xdut.xnub.nsg13_lv_nmos[ids] - 1)
+  let e_pa = 100*(abs(@n.xdut.xpa1.nsg13_lv_pmos[ids])/abs(@n.xdut.xpu.nsg13_lv_pmos[ids]) - 1)
+  let e_px = 100*(8*abs(@n.xdut.xpx1.nsg13_lv_pmos[ids])/(@n.xdut.xk5.nsg13_lv_nmos[ids] + i(vsrc)) - 1)
+  let g_pb = 1e12*abs(@n.xdut.xpb.nsg13_lv_pmos[ids])
+  let g_nbc = 1e12*@n.xdut.xnbc.nsg13_lv_nmos[ids]
+  let g_nbb = 1e12*@n.xdut.xnbb.nsg13_lv_nmos[ids]
+  let g_px = 1e12*abs(@n.xdut.xpx1.nsg13_lv_pmos[ids])
+  let g_nb = 1000*v(xdut.nb)
+  let g_nbm = 1000*v(xdut.nbm)
+  let g_na = 1000*v(xdut.na)
+  let g_nam = 1000*v(xdut.nam)
+  let g_nbx = 1000*v(xdut.nbx)
+  let g_nbxc = 1e12*@n.xdut.xnbxc.nsg13_lv_nmos[ids]
+  let g_nbxb = 1e12*@n.xdut.xnbxb.nsg13_lv_nmos[ids]
+  let g_nac = 1e12*@n.xdut.xnac.nsg13_lv_nmos[ids]
+  let g_nab = 1e12*@n.xdut.xnab.nsg13_lv_nmos[ids]
+  let g_pa = 1e12*(abs(@n.xdut.xpa1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xpa2.nsg13_lv_pmos[ids]))
+  echo "trace vctrl $val : pA pb $&g_pb nbc $&g_nbc nbb $&g_nbb px1 $&g_px mV nb $&g_nb nbm $&g_nbm"
+  echo "trace vctrl $val : pA pa $&g_pa nbxc $&g_nbxc nbxb $&g_nbxb nac $&g_nac nab $&g_nab mV na $&g_na nam $&g_nam nbx $&g_nbx"
+  echo "trace vctrl $val : local r_pct $&e_r pa_pct $&e_pa px_pct $&e_px"
+  echo "trace vctrl $val : local nb_copy_pct $&e_nb na_copy_pct $&e_na p_sq_pct $&e_p q_sq_pct $&e_q np_copy_pct $&e_np nn_copy_pct $&e_nn dp_copy_pct $&e_dp dn_copy_pct $&e_dn ons_pct $&e_ons"
   echo "trace vctrl $val : vsd_lp2 $&t_lp2 vsd_lp3 $&t_lp3 vsd_lp4 $&t_lp4 vsd_lq2 $&t_lq2 vsd_lq3 $&t_lq3 vsd_tail $&t_ta cp_g $&t_g cp_d2 $&t_d2 cq_d2 $&t_qd2 ns $&t_ns_v ds $&t_ds_v vii $&t_vii"
 end
 alter vsrc dc = 0.6

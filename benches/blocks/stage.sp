@@ -2,7 +2,7 @@
 .include ../../circuits/vga_core.spice
 .include ../../circuits/vga_bias.spice
 .option method=gear reltol=1e-4
-.param vgv=0.15 vin=10m
+.param vgv=0 vin=10m
 
 * supplies and reference
 VDD vdd 0 {vdd}
@@ -34,7 +34,8 @@ set num_threads=1
 op
 let vgmax = v(vdd) - 0.1
 set vgmax = "$&vgmax"
-set vgmin = 0.15
+set vgmin = 0
+* vg = 0 V keeps even segment 0, on the top of the ladder, off
 let idd = -1e6*i(VDD)
 echo "idd_ua = $&idd"
 echo "vcmi = $&v(vcmi)"
@@ -59,6 +60,8 @@ echo "pair_vgs1 = $&vgsp"
 let cq = @n.xc.x1.xd1.xm0.nsg13_lv_nmos[cgg] + @n.xc.x1.xd1.xma.nsg13_lv_nmos[cgg] + @n.xc.x1.xd1.xmb.nsg13_lv_nmos[cgg] + @n.xc.x1.xd1.xmc.nsg13_lv_nmos[cgg] + @n.xc.x1.xd1.xmd.nsg13_lv_nmos[cgg]
 let cvg = 4e12*cq
 echo "md_cgg_stage_pf_low = $&cvg"
+let cbare = 4e12*@n.xc.x1.xd1.xmd.nsg13_lv_nmos[cgg]
+echo "md_cgg_bare_stage_pf_low = $&cbare"
 let ov1 = v(vg) - v(xc.x1.sp) - @n.xc.x1.xd1.xmd.nsg13_lv_nmos[vth]
 let ov2 = v(vg) - v(xc.x2.sp) - @n.xc.x2.xd1.xmd.nsg13_lv_nmos[vth]
 let ov3 = v(vg) - v(xc.x3.sp) - @n.xc.x3.xd1.xmd.nsg13_lv_nmos[vth]
@@ -89,8 +92,6 @@ echo "aux_source = $&vsa"
 let ro1 = 1/@n.xc.x1.xm1.nsg13_lv_nmos[gds]
 echo "pair_ro = $&ro1"
 echo "vbota = $&v(vbota)"
-let iota = @n.xb.xref.xmt.nsg13_lv_nmos[ids]
-echo "ota_tail_na = $&iota"
 
 * gain against vg
 ac lin 1 300k 300k
@@ -105,6 +106,8 @@ echo "md_vov_high1 = $&ov1"
 let cq = @n.xc.x1.xd1.xm0.nsg13_lv_nmos[cgg] + @n.xc.x1.xd1.xma.nsg13_lv_nmos[cgg] + @n.xc.x1.xd1.xmb.nsg13_lv_nmos[cgg] + @n.xc.x1.xd1.xmc.nsg13_lv_nmos[cgg] + @n.xc.x1.xd1.xmd.nsg13_lv_nmos[cgg]
 let cvg = 4e12*cq
 echo "md_cgg_stage_pf_high = $&cvg"
+let cbare = 4e12*@n.xc.x1.xd1.xmd.nsg13_lv_nmos[cgg]
+echo "md_cgg_bare_stage_pf_high = $&cbare"
 ac lin 1 300k 300k
 let g_high = db(v(outp)-v(outn))
 echo "gain_max_db = $&g_high"
@@ -131,7 +134,7 @@ foreach f 0.2 0.35 0.5 0.6 0.7 0.8 0.9
 end
 
 * auxiliary pair, stage 1 output shift at the low rail
-alterparam vgv = 0.15
+alterparam vgv = $vgmin
 reset
 dc VC -0.3 0.3 0.1
 let sh = v(xc.o1p)-v(xc.o1n)
@@ -198,6 +201,34 @@ ac lin 1 1Meg 1Meg
 let g1m = abs(v(outp)-v(outn))
 let innv = 1e9*$onv/g1m
 echo "input_noise_nv = $&innv"
+
+* input-referred noise at floor + 1.3 dB, 1 MHz, vg by bisection
+let gbt = $glow + 1.3
+set gbt = "$&gbt"
+set lo = $vgmin
+set hi = $vgmax
+repeat 12
+ let mid = ($lo + $hi)/2
+ set mid = "$&mid"
+ alter VG dc = $mid
+ ac lin 1 300k 300k
+ let g = db(v(outp)-v(outn))
+ if g < $gbt
+  set lo = $mid
+ else
+  set hi = $mid
+ end
+end
+echo "noise_bottom_vg = $mid"
+noise v(outp,outn) VSP lin 1 1Meg 1Meg 1
+let on = onoise_spectrum
+set onv = "$&on"
+ac lin 1 1Meg 1Meg
+let g1m = abs(v(outp)-v(outn))
+let gdb = db(g1m)
+let innv = 1e9*$onv/g1m
+echo "noise_bottom_gain_db = $&gdb"
+echo "input_noise_nv_bottom = $&innv"
 
 * HD3 at 300 mVpp out, low rail
 let amp = 0.3/10^($glow/20)

@@ -2,22 +2,29 @@
 
 A dB-linear variable-gain amplifier with continuous-time DC-offset cancellation for one I or Q baseband path of a
 direct-conversion receiver, designed at transistor level on IHP SG13G2 (sg13_lv MOS, 1.08 to 1.32 V, -20 to 85 C).
-Three DC-coupled source-degenerated stages give about -1 to +39 dB at typical, set by a control voltage of 0.2 to
-1.0 V. The
-gain law is a Taylor-series pseudo-exponential: a shaped current is forced into a replica of the triode degeneration
-by a conductance servo, so every stage's degeneration follows the current above and below threshold. A low-gm OTA
-integrating onto a thick-oxide MOS capacitor drives an auxiliary pair in each stage and holds the output offset near
-zero. The bias current (10 uA) comes from the bench.
+Three DC-coupled source-degenerated stages give about -1 to +39.5 dB, set by a control voltage of 0.2 to 1.0 V.
+
+The gain law is a Taylor-series pseudo-exponential. vga_law turns vctrl into x = (vctrl - 0.6 V) / 0.988 V and makes
+the two currents N = I0 (1 + x + x^2/2) and D = I0 (1 - x + x^2/2), the Taylor series of exp(x) and exp(-x). A
+replica stage in vga_ctrl gets an input of D R_A, and a servo amplifier drives the degeneration gates vg of the
+replica and of the three signal stages until the replica's output equals N R_B. Every stage then has the gain
+(R_B / R_A) (N / D), a ratio of currents and of one resistor type, whatever the thresholds, the temperature and the
+pair's transconductance do. Each stage's degeneration is an rsil RD in parallel with MOS segments in series with
+their own resistors, on a gate ladder above vg, so that the signal sees resistors rather than a weakly inverted
+MOS at every gain. A low-gm OTA integrating onto a thick-oxide MOS capacitor drives an auxiliary pair in each stage
+and holds the output offset near zero, with range for 10 mV of mixer offset. The bias current (10 uA) comes from
+the bench.
 
 ```
                    +---------------------------- vga_core ----------------------------+
  inp --[500]--+--> | stage 1 ---> stage 2 ---> stage 3 --------------------------+-----|--> outp (1 pF)
- inn --[500]--+--> |  (pair, MD || RD, rsil loads, auxiliary pair)             |     |--> outn (1 pF, 50k)
+ inn --[500]--+--> |  (pair, RD || segments on a gate ladder, rsil loads, aux)   |     |--> outn (1 pF, 50k)
   mixer CM = vcmo  +----^--------------^-------------^-----------------------------|-----+
                         | vg           | vc, vcref   |                             |
- vctrl -[10k]-> vga_ctrl (V-I, Taylor squarer, knee, conductance servo on a replica)
-                        vga_dcoc (OTA 6 nA, 19 pF thick-oxide MOS capacitor) <-----+
- ibias (10 uA) -> vga_bias -> vbn (T/R tails), vbna, vbgen, vbota, vcref (OTA replica), vcmi -> vcmo buffer
+ vctrl -[10k]-> vga_ctrl: vga_law (V-I, N and D) -> strings R_A, R_B -> replica vga_stage
+                          <- vga_servo (differential-difference amplifier) drives vg
+                        vga_dcoc (OTA 2.5 nA, 19 pF thick-oxide MOS capacitor) <---+
+ ibias (10 uA) -> vga_bias -> vbn (T/R tails), vbna, vbgen, vbota, vcmi = vcref -> vcmo buffer
 ```
 
 ## Results
@@ -69,38 +76,49 @@ everywhere; signoff/pending lists each miss with its reason, and doc/design_note
 | vga | circuits/vga.spice | inp inn outp outn vctrl ibias vcmo vdd vss |
 | vga_core | circuits/vga_core.spice | inp inn outp outn vg vc vcref vbn vbna vdd vss |
 | vga_stage | circuits/vga_stage.spice | inp inn outp outn vg vc vcref vbn vbna vdd vss |
-| vga_degen | circuits/vga_degen.spice | a b g vss (one quarter of a stage's degeneration) |
-| vga_ctrl | circuits/vga_ctrl.spice | vctrl vg vgr vcmo vbgen vdd vss |
+| vga_degen | circuits/vga_degen.spice | a b g0 ga gb gc g vss (one quarter of a stage's degeneration) |
+| vga_ctrl | circuits/vga_ctrl.spice | vctrl vg vgr vio vii vcm vbn vbna vcref vbgen vdd vss |
+| vga_law | circuits/vga_law.spice | vctrl np nn dp dn vbgen vio vii vdd vss |
+| vga_servo | circuits/vga_servo.spice | inp1 inn1 inp2 inn2 out vbgen vdd vss |
 | vga_dcoc | circuits/vga_dcoc.spice | outp outn vc vbota vdd vss |
 | vga_ota | circuits/vga_ota.spice | inp inn out mg vbota vdd vss |
 | vga_bias | circuits/vga_bias.spice | ibias vbn vbna vbgen vbota vcref vcmo vcmi trs_out trs_in cmb_out cmb_in vdd vss |
 
-Each feedback loop inside a block has its driven input on a port of its own (vgr, trs_in, cmb_in), tied to the
-driving output at the top level, so that the loop bench can open it with a probe. vga_ctrl takes the internal
-common-mode reference vcmi on its port vcmo, while the pin vcmo is a buffered copy that can source 1 uA.
+Each feedback loop inside a block has its driven input on a port of its own (vgr, vii, trs_in, cmb_in), tied to the
+driving output at the top level, so that the loop bench can open it with a probe. The sign-off configuration lists
+the leaf blocks vga_core, vga_ctrl, vga_dcoc and vga_bias; vga_ctrl includes vga_law, vga_servo and vga_stage.
 
 Departures from the plan:
 
 | Plan | Built | Reason |
 |---|---|---|
-| vctrl high impedance | vctrl drives 140 kohm of rsil into a node held at 0.2 V (5.5 uA at 1.0 V) and the gate of the top knee device | neither a PMOS nor an NMOS input pair covers 0.2 to 1.0 V at 1.08 V |
-| 20 pF at 4,300 um2 | 4,800 um2, 19 pF at vcref (tt) | the thick-oxide gate reaches 68 to 93% of its oxide capacitance at vcref |
-| one RD and MD per stage | four vga_degen quarters per stage | the servo replica is one quarter, so its current is a quarter of a stage's |
+| Law from -0.5 to 40.5 dB | R_B / R_A of 2.2 a stage, about -1 to 39.5 dB | the chain's ceiling at fast_hot is about 40 dB, because the pair's Vds equals its Vgs (design review, case B3) |
+| Segments turn on by their W R products on one gate | segments on a gate ladder above vg, one step (about 2.5 n UT) apart, bare MD on vg | in weak inversion every segment's conductance scales with its W/L at any gate voltage (case B2) |
+| Strings centred on vcmi | both strings centred on the pin vcmo | the replica then sees the mixer's own common mode, as stage 1 does, and the vcmo buffer takes the strings' source-sink mismatch |
+| vcref from a replica OTA | vcref strapped to vcmi, the stages' output common mode | the OTA's balance point sat 0.33 V above the auxiliary pair's range at fast_hot, so one polarity of mixer offset was never cancelled (case B4) |
+| Auxiliary tails 16 to 24 uA with the degeneration raised | 24 uA, 16 kohm, OTA at 2.5 nA | 11 uA of correction within about 0.18 V of vc; the OTA's lower gm keeps the high-pass corner |
+| Reference diode W 4 um, L 2 um | W 16 um, L 8 um | its mismatch against the law's copy set a 2.4 dB sigma on the span |
+| 20 pF at 4,300 um2 | 4,800 um2, 19 pF | the thick-oxide gate reaches 68 to 93% of its oxide capacitance at vcref |
+| one RD and MD per stage | four vga_degen quarters per stage | one quarter is the layout's matching unit |
+
+The scale of x is the bench current times rsil. The sign-off corners pair rsil wcs with -20 C and rsil bcs with 85 C,
+so that product moves only -2.5% to +2.4% there, but at the crossings that pair rsil against temperature it moves
+-26% to +35% and the law's span with it. A reference made of resistor ratios is the fix we see (case B1).
 
 ## Changes from the original
 
 The original is the 0.35 um, 3.3 V design of the thesis "A CMOS dB-linear VGA with DC offset cancellation for
 direct-conversion receiver" (chapters 4 and 5). The technique is kept: three identical source-degenerated stages
-under one control, whose gain is made exponential by a Taylor-series current squarer with compensation for the
-degeneration device's threshold and source voltage and for the compression of gm. What changed, and why:
+under one control, whose gain is made exponential by the Taylor series of exp(x), with compensation for the
+degeneration device's threshold and source voltage and for the rise of gm. What changed, and why:
 
 | Original | Here | Why |
 |---|---|---|
 | 60 dB in three stages with active loads and a common-mode feedback in each stage | 40 dB in three DC-coupled stages with rsil loads and T/R_rsil tails | 1.2 V leaves no room for active loads and their common-mode loop; gm RL becomes a ratio of rsil resistors that holds over temperature |
-| Degeneration by one triode MOS | Triode MD in parallel with an rsil RD, four quarter units a stage | RD sets the minimum gain and carries the signal while MD is 0.3 V below threshold |
-| Exponential voltage R_e I_out on the MD gate, with a fixed current for V_s + V_th | A conductance servo that forces a replica quarter to carry the shaped current at V_REF | at 1.2 V MD works near threshold, where a fixed V_s + V_th term is wrong; the servo removes both at every operating point |
-| Compression compensated by I_CS > 4 I0 | A knee squarer and a top knee device added to the shaped current | the short pair's output resistance compresses the top of the law far more than at 3.3 V |
-| Offset cancelled by a joint I/Q loop (multiplier, low-pass filter, integrators, adaptive bandwidth) at a unity-gain buffer | One continuous-time loop a path: a 6 nA OTA integrating onto a thick-oxide MOS capacitor, driving an auxiliary pair in each stage | the I/Q loop is later work; thin-oxide gate leakage would open a loop at nanoamperes |
+| Degeneration by one triode MOS | rsil RD in parallel with MOS segments in series with resistors, on a gate ladder | RD sets the minimum gain; at 1.2 V the degeneration device works near threshold, and the segments keep its weak-inversion current out of the signal |
+| Exponential voltage on the MD gate, with a fixed current for V_s + V_th and I_CS > 4 I0 against gm compression | A servo that forces a replica stage's gain to (R_B / R_A) (N / D) | near threshold a fixed V_s + V_th term is wrong; the servo takes out threshold, source voltage, gm and ro at every operating point |
+| Taylor terms from one current squarer | N = I0 (1 + x) + S and D = I0 (1 - x) + S, S from two weak-inversion translinear squarers less a third at x = 0 | the linear terms come straight from the V-I converter, so squarer errors land only on the small square term |
+| Offset cancelled by a joint I/Q loop (multiplier, low-pass filter, integrators, adaptive bandwidth) at a unity-gain buffer | One continuous-time loop a path: a 2.5 nA OTA integrating onto a thick-oxide MOS capacitor, driving an auxiliary pair in each stage | the I/Q loop is later work; thin-oxide gate leakage would open a loop at nanoamperes |
 
 ## Running it
 
@@ -112,10 +130,14 @@ signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
     make          # the typical-corner benches through signoff sim (nominal, no mismatch samples), the results table and the gain plot
     make test     # the measurement tests, then signoff run on each configuration in signoff/
 
-`make` also installs the Python packages on a fresh machine. Other targets: `make gmid` sweeps the gm/ID tables of
-sg13_lv_nmos and sg13_lv_pmos and the sg13_hv_nmos gate capacitance from the kit at the three corners, and
-`make law` prints the equation-level sweep of the control law, and `make crossings` runs the
-gain, hd3 and offset benches once at the crossings of the specification's ranges (not part of CI).
+`make` also installs the Python packages on a fresh machine. Other targets, none of them part of CI:
+
+| Target | What it runs |
+|---|---|
+| `make blocks` | the block benches (chain ceiling and floor against forced vg, HD3 against forced vg, the law, the servo) at tt, slow_cold and fast_hot |
+| `make law` | the equation-level sweep of the N / D law (scripts/law_sweep.py) |
+| `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and the sg13_hv_nmos gate capacitance at the three corners |
+| `make crossings` | the gain, hd3 and offset benches once at the crossings of the specification's ranges |
 
 ## Layout
 
