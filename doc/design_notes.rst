@@ -97,6 +97,14 @@ Segments on one gate
   other. The first ladder sizing (segments 0.25, 0.3 and 0.3 of RD) ran out of segment conductance, so the bare
   device carried 17 to 30% at 8 to 12 dB (-34 dBc); the segments are now 0.09, 0.35, 0.6 and 1.2 of RD.
 
+Law bottom against the floor
+  The floor moves with gm over the corners (-3.5 dB at slow_cold, -5.0 dB at fast_hot with RD 37.9 kohm a quarter),
+  while the law's bottom is a ratio and sits near -1.3 dB at every corner. At slow_cold the bottom was then 2.3 dB
+  above the floor, where segment 0 alone cannot reach and segment a is half on: both carried about 6% of the
+  degeneration current at the peak and HD3 at vctrl 0.2 V was -37.5 dBc (hd3 bench, slow_cold). RD is now
+  34.9 kohm a quarter, so slow_cold's floor sits just under the bottom and the bottom lies in segment 0's range at
+  every corner.
+
 Ladder sink on vg
   The ladder's current was first returned at vg by NMOS sinks. Near the top of the law at fast_hot the ladder's
   PMOS source runs out of headroom while the sinks do not, so four stages pulled about 12 uA out of vg, more than the
