@@ -103,7 +103,10 @@ Law bottom against the floor
   above the floor, where segment 0 alone cannot reach and segment a is half on: both carried about 6% of the
   degeneration current at the peak and HD3 at vctrl 0.2 V was -37.5 dBc (hd3 bench, slow_cold). RD is now
   34.9 kohm a quarter, so slow_cold's floor sits just under the bottom and the bottom lies in segment 0's range at
-  every corner.
+  every corner. In the sign-off run of commit 3677c75 HD3 at vctrl 0.2 V is -51.7, -54.7 and -52.1 dBc at tt,
+  slow_cold and fast_hot. Between 2 and 7 dB above the floor segment a still conducts while segment 0 saturates,
+  and the mid-gain row misses at slow_cold (-39.2 dBc at vctrl 0.3 V). The recorded attempts on that row are the
+  first cut's gate ladder across the quarters, the first and second ladder sizings above, and this RD change.
 
 Ladder sink on vg
   The ladder's current was first returned at vg by NMOS sinks. Near the top of the law at fast_hot the ladder's
@@ -145,6 +148,13 @@ vcmo buffer
 Reference diode
   The reference diode is now W 16 um, L 8 um, which moves vbgen; the W 4 um, L 2 um units that copy it elsewhere
   (servo and bias) carry a little other current than 10 uA, which none of them depends on.
+
+Input-referred noise (open)
+  The noise bench gives 24.4 nV/rtHz at tt, 19.0 at slow_cold and 27.4 at fast_hot at vctrl 1.0 V (sign-off run of
+  commit 3677c75), against 8.0 to
+  8.4 nV/rtHz in the first cut and the 15 nV/rtHz stretch row. A hand estimate of the pair (about 4 nV/rtHz), the
+  saturated segments' series resistors (about 1.4 nV/rtHz) and the auxiliary pair (about 1 nV/rtHz) does not reach
+  it, and the per-device contributions have not been printed yet, so the cause is open.
 
 Second revision: benches
 ------------------------
