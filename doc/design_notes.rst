@@ -151,10 +151,14 @@ Reference diode
 
 Input-referred noise (open)
   The noise bench gives 24.4 nV/rtHz at tt, 19.0 at slow_cold and 27.4 at fast_hot at vctrl 1.0 V (sign-off run of
-  commit 3677c75), against 8.0 to
-  8.4 nV/rtHz in the first cut and the 15 nV/rtHz stretch row. A hand estimate of the pair (about 4 nV/rtHz), the
-  saturated segments' series resistors (about 1.4 nV/rtHz) and the auxiliary pair (about 1 nV/rtHz) does not reach
-  it, and the per-device contributions have not been printed yet, so the cause is open.
+  commit 3677c75), against 8.0 to 8.4 nV/rtHz in the first cut and the 15 nV/rtHz stretch row. The noise
+  contributions at tt, 1 MHz (the same deck with a summary point, run once outside CI) are led by the T/R servo and
+  the vcmi replica in vga_bias (XS1 to XS4, XPA, XPB, XMA, XMB, XRT), ahead of the input pair. Their noise reaches the
+  output through vcref: vcref is now strapped to vcmi, so it carries that node's noise at 1 MHz into every
+  auxiliary pair, whose transconductance is about four times the first cut's, while vc is filtered by the
+  integrating capacitor. An RC low-pass on vcref (its gates draw no current) is the fix to try; it is not built.
+  The same run shows that the segments' rppd resistors make thermal noise (segment 0's half XR0A gives 3.7 nV/rtHz
+  at the output, RD 18 nV/rtHz), so the models are not silent.
 
 Second revision: benches
 ------------------------

@@ -332,3 +332,18 @@ Cases found while the second revision was built
        the middle of its range. The auxiliary degeneration is 16 kohm (13.5 uA at about 0.18 V) and the OTA runs at
        about 2.5 nA, a third of before, so the high-pass corner stays near 1.4 to 2.8 kHz.
      - offset_mixer row at every corner; ac_max (hp_corner and its stretch row)
+   * - B5
+     - The replica stage has no offset loop, and its output offset (split tails, loads, auxiliary pair) adds to the
+       67 to 150 mV that the servo holds it at. In 30 samples at tt the worst span is 37.8 dB, the worst maximum
+       36.8 dB and the worst dB-linearity error 3.59 dB; in one sample the servo rails low at vctrl 0.2 and 0.25 V.
+     - serious (rows of our own)
+     - Not fixed. A larger replica signal, or replica devices chosen for matching (strong-inversion tail units, a
+       longer load), are the options; the rows stand on the pending list.
+     - gain_mismatch bench, rows db_linearity_mismatch, gain_span_mismatch, gain_max_mismatch
+   * - B6
+     - With vcref strapped to vcmi, the noise of the T/R servo and the vcmi replica reaches every auxiliary pair at
+       1 MHz, while vc is filtered by the integrator: 19 to 27 nV/rtHz input-referred against the 15 nV/rtHz
+       stretch row.
+     - moderate
+     - Not fixed. An RC low-pass on vcref is the fix to try.
+     - noise bench (stretch row); noise contributions run once outside CI
