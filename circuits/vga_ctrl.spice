@@ -9,8 +9,8 @@
 Xlaw vctrl refp refn rip rin vbgen vio vii vdd vss vga_law
 
 * replica input string, D through R_A = 2 x 10 units centred on the mixer common mode
-* The strings share one rppd unit, so R_B / R_A is a ratio of counts: 2.2 a stage puts the chain law at
-* -1 to 39.5 dB, 1 dB under the first plan, because the ceiling at fast_hot is about 41 dB.
+* The strings share one rppd unit, so R_B / R_A is a ratio of counts: 2.2 a stage puts the chain law near
+* -1.4 to 40 dB at tt, 1 dB under the first plan, because the ceiling at fast_hot is only about 40 dB.
 XRA1 rip ra1 vss rppd w=1u l=6u b=0
 XRA2 ra1 ra2 vss rppd w=1u l=6u b=0
 XRA3 ra2 ra3 vss rppd w=1u l=6u b=0

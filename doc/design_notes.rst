@@ -160,6 +160,12 @@ Input-referred noise (open)
   The same run shows that the segments' rppd resistors make thermal noise (segment 0's half XR0A gives 3.7 nV/rtHz
   at the output, RD 18 nV/rtHz), so the models are not silent.
 
+Power against the plan's budget
+  The power bench gives 0.935 mW at tt (sign-off run of commit 3677c75) against the plan's 0.90 mW: the replica
+  stage (about 175 uA), the law block (29 uA), the four gate ladders (about 19 uA) and the 24 uA auxiliary tails
+  in four stages. The specification's 0.95 mW row is met; the plan's remedy (tails at 70 uA a side, RL scaled) is
+  not built.
+
 Second revision: benches
 ------------------------
 

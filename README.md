@@ -2,7 +2,8 @@
 
 A dB-linear variable-gain amplifier with continuous-time DC-offset cancellation for one I or Q baseband path of a
 direct-conversion receiver, designed at transistor level on IHP SG13G2 (sg13_lv MOS, 1.08 to 1.32 V, -20 to 85 C).
-Three DC-coupled source-degenerated stages give about -1 to +39.5 dB, set by a control voltage of 0.2 to 1.0 V.
+Three DC-coupled source-degenerated stages give about -1.4 to +40 dB at typical, set by a control voltage of 0.2 to
+1.0 V.
 
 The gain law is a Taylor-series pseudo-exponential. vga_law turns vctrl into x = (vctrl - 0.6 V) / 0.988 V and makes
 the two currents N = I0 (1 + x + x^2/2) and D = I0 (1 - x + x^2/2), the Taylor series of exp(x) and exp(-x). A
@@ -10,8 +11,8 @@ replica stage in vga_ctrl gets an input of D R_A, and a servo amplifier drives t
 replica and of the three signal stages until the replica's output equals N R_B. Every stage then has the gain
 (R_B / R_A) (N / D), a ratio of currents and of one resistor type, whatever the thresholds, the temperature and the
 pair's transconductance do. Each stage's degeneration is an rsil RD in parallel with MOS segments in series with
-their own resistors, on a gate ladder above vg, so that the signal sees resistors rather than a weakly inverted
-MOS at every gain. A low-gm OTA integrating onto a thick-oxide MOS capacitor drives an auxiliary pair in each stage
+their own resistors, on a gate ladder above vg, so that at low and middle gains the signal current flows mostly
+through resistors rather than through a weakly inverted MOS. A low-gm OTA integrating onto a thick-oxide MOS capacitor drives an auxiliary pair in each stage
 and holds the output offset near zero, with range for 10 mV of mixer offset. The bias current (10 uA) comes from
 the bench.
 
@@ -95,7 +96,7 @@ Departures from the plan:
 
 | Plan | Built | Reason |
 |---|---|---|
-| Law from -0.5 to 40.5 dB | R_B / R_A of 2.2 a stage, about -1 to 39.5 dB | the chain's ceiling at fast_hot is about 40 dB, because the pair's Vds equals its Vgs (design review, case B3) |
+| Law from -0.5 to 40.5 dB | R_B / R_A of 2.2 a stage, about -1.4 to 40 dB at tt | the chain's ceiling at fast_hot is about 40 dB, because the pair's Vds equals its Vgs (design review, case B3) |
 | Segments turn on by their W R products on one gate | segments on a gate ladder above vg, one step (about 2.5 n UT) apart, bare MD on vg | in weak inversion every segment's conductance scales with its W/L at any gate voltage (case B2) |
 | Strings centred on vcmi | both strings centred on the pin vcmo | the replica then sees the mixer's own common mode, as stage 1 does, and the vcmo buffer takes the strings' source-sink mismatch |
 | vcref from a replica OTA | vcref strapped to vcmi, the stages' output common mode | the OTA's balance point sat 0.33 V above the auxiliary pair's range at fast_hot, so one polarity of mixer offset was never cancelled (case B4) |
