@@ -337,9 +337,10 @@ Include of the OTA
 Crossings
 ---------
 
-The gain, hd3 and offset benches were run once at the crossings of the specification's ranges with
-``make crossings`` (configuration crossings/vga_crossings.toml, schematic netlists, no mismatch). Rows are
-judged in the sign-off run, not here. The figures below are the worst over each bench's points.
+The gain, hd3 and offset benches of the second revision (commit 3677c75 with RD at 34.9 kohm, schematic netlists,
+no mismatch) were run once at the crossings of the specification's ranges with the configuration
+crossings/vga_crossings.toml, the same runs that ``make crossings`` makes. Rows are judged in the sign-off run, not
+here. The figures are the worst over each bench's points.
 
 .. list-table::
    :header-rows: 1
@@ -352,51 +353,52 @@ judged in the sign-off run, not here. The figures below are the worst over each 
      - Smallest pair / tail Vds (V)
      - Offset (mV)
    * - ss, 85 C, 1.08 V, rsil wcs
-     - 38.2
-     - 36.6
-     - 7.47
-     - -62.8 / -54.5 / -31.9
-     - 0.181 / 0.225
-     - 0.09
+     - 29.2
+     - 26.7
+     - 0.99
+     - -51.7 / -55.8 / -42.8
+     - 0.155 / 0.218
+     - 1.92
    * - ff, 85 C, 1.08 V
-     - 38.7
-     - 36.6
-     - 6.93
-     - -45.4 / -52.5 / -34.7
-     - 0.091 / 0.273
-     - 0.86
+     - 34.0
+     - 31.9
+     - 1.13
+     - -41.2 / -51.3 / -51.9
+     - 0.084 / 0.278
+     - 2.98
    * - ss, -20 C, 1.08 V, passives bcs
-     - 38.4
-     - 37.6
-     - 7.02
-     - -54.7 / -50.8 / -31.9
-     - 0.281 / 0.281
-     - 0.03
+     - 39.7
+     - 42.4
+     - 7.55
+     - -38.9 / -46.7 / -41.2
+     - 0.280 / 0.296
+     - 0.46
    * - ff, 85 C, 1.32 V, passives wcs
-     - 38.9
-     - 38.8
-     - 5.55
-     - -30.8 / -59.4 / -30.1
-     - 0.119 / 0.439
-     - 1.26
+     - 29.4
+     - 26.0
+     - 1.13
+     - -40.8 / -62.0 / -44.8
+     - 0.077 / 0.425
+     - 2.78
    * - tt, input common mode vcmo - 30 mV
-     - 40.8
-     - 39.6
-     - 1.75
-     - -61.7 / -55.6 / -32.0
-     - 0.199 / 0.365
-     - 0.17
+     - 41.5
+     - 40.2
+     - 0.70
+     - -52.1 / -52.5 / -42.9
+     - 0.188 / 0.366
+     - 0.83
    * - tt, input common mode vcmo + 30 mV
-     - 40.4
-     - 39.1
-     - 2.14
-     - -61.5 / -54.5 / -28.8
-     - 0.197 / 0.364
-     - 0.17
+     - 41.2
+     - 39.6
+     - 0.89
+     - -51.4 / -51.3 / -41.0
+     - 0.182 / 0.363
+     - 0.83
 
-The control law is what fails at the crossings, as at the corners: its origin and top knee move with the
-devices' thresholds and temperature, so span and linearity miss at all four process crossings. At ff, 85 C and
-1.08 V the stage-1 pair Vds falls to 0.091 V at the minimum-gain peak, under the 0.12 V budget, yet HD3 there is
--45.4 dBc. At ff with passives wcs, MD conducts at minimum gain (as at fast_hot) and HD3 is -30.8 dBc. The input
-common mode 30 mV either side of vcmo moves stage 1's source against the replica and adds 0.6 to 1.0 dB of
-dB-linearity error at tt. The offset loop holds at every crossing.
+The input common mode 30 mV either side of vcmo now holds (0.70 and 0.89 dB of dB-linearity error, against 1.75
+and 2.14 dB in the first cut), because the replica sees the mixer's own common mode and the stages' output common
+mode tracks vcmo (review case G4). The four process crossings pair rsil against temperature, so the law's scale,
+the bench current times rsil, moves by -26% to +35% (case B1): the span falls to 29 to 34 dB where rsil is high and
+hot, and at ss, -20 C with rsil bcs x reaches past the law's ends, the servo rails at the bottom and the
+dB-linearity error is 7.5 dB. HD3 at minimum gain falls to -38.9 dBc there, where the law's bottom sits under the
+floor. The offset loop holds at every crossing.
