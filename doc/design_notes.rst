@@ -57,7 +57,7 @@ Span compression in the squarers
 
 Node names
   ngspice node names ignore case, so a node gP in the squarer was the amplifier's gp. The squarer's nodes carry the
-  prefixes cp_ and cq_.
+  prefixes ``cp_`` and ``cq_``.
 
 Servo amplifier gain
   A mirror-loaded pair gives about 30 dB here, because thin-oxide devices in weak inversion have gm/gds of only 64
