@@ -107,7 +107,8 @@ Departures from the plan:
 
 The scale of x is the bench current times rsil. The sign-off corners pair rsil wcs with -20 C and rsil bcs with 85 C,
 so that product moves only -2.5% to +2.4% there, but at the crossings that pair rsil against temperature it moves
--26% to +35% and the law's span with it. A reference made of resistor ratios is the fix we see (case B1).
+-26% to +35% and the law's span with it (law block bench on the schematic, `make blocks`, and the crossing runs in
+the design notes). A reference made of resistor ratios is the fix we see (case B1).
 
 ## Changes from the original
 
