@@ -25,8 +25,21 @@ foreach load 0 1u
   foreach val 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0
     alter vctl dc = $val
 
-    * servo and replica at this vctrl
+    * servo and replica at the ends and the centre of the law (each operating point costs about 25 s
+    * with the extracted core, so the other points take only the AC analysis's own)
+    set diag = 0
     if $load = 0
+      if $val = 0.2
+        set diag = 1
+      end
+      if $val = 0.6
+        set diag = 1
+      end
+      if $val = 1.0
+        set diag = 1
+      end
+    end
+    if $diag = 1
       op
       let error = 1000 * ((v(xvga.xctrl.rop) - v(xvga.xctrl.ron)) - (v(xvga.xctrl.refp) - v(xvga.xctrl.refn)))
       let headroom = v(vdd) - v(xvga.vg)
@@ -40,9 +53,9 @@ foreach load 0 1u
       let o1 = 1000 * ((v(xvga.xcore.o1p) + v(xvga.xcore.o1n)) / 2 - outcm)
       let o2 = 1000 * ((v(xvga.xcore.o2p) + v(xvga.xcore.o2n)) / 2 - outcm)
       let o3 = 1000 * ((v(outp) + v(outn)) / 2 - outcm)
-      let s1 = 1000 * ((v(xvga.xcore.x1.sp) + v(xvga.xcore.x1.sn)) / 2 - srccm)
-      let s2 = 1000 * ((v(xvga.xcore.x2.sp) + v(xvga.xcore.x2.sn)) / 2 - srccm)
-      let s3 = 1000 * ((v(xvga.xcore.x3.sp) + v(xvga.xcore.x3.sn)) / 2 - srccm)
+      let s1 = 1000 * ((v(xvga.xcore.x1_sp) + v(xvga.xcore.x1_sn)) / 2 - srccm)
+      let s2 = 1000 * ((v(xvga.xcore.x2_sp) + v(xvga.xcore.x2_sn)) / 2 - srccm)
+      let s3 = 1000 * ((v(xvga.xcore.x3_sp) + v(xvga.xcore.x3_sn)) / 2 - srccm)
       echo "common mode against the replica at vctrl $val (mV): output1 = $&o1 output2 = $&o2 output3 = $&o3 source1 = $&s1 source2 = $&s2 source3 = $&s3"
     end
 

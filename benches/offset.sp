@@ -1,4 +1,4 @@
-VGA residual output offset at maximum gain, loop closed, no signal
+VGA residual output offset at maximum gain, loop closed and settled, no signal
 .include ../circuits/vga.spice
 .include fixture.spice
 
@@ -13,16 +13,15 @@ Xload outp outn 0 vga_load
 
 .control
 set num_threads=1
+* the loop's settled state is its operating point: the integrating capacitor is open at DC and vc is held
+* by the OTA alone (startup.sp shows the loop settling in time)
 op
 let cap_gate_na = @n.xvga.xdcoc.xci.nsg13_hv_nmos[ige] * 1e9
 echo "integrating capacitor gate current (nA, at the operating point) = $&cap_gate_na"
-tran 2u 1m
 let vout = v(outp) - v(outn)
 let vcdiff = v(xvga.vc) - v(xvga.vcref)
-meas tran vout_avg avg vout from=0.9m to=1m
-meas tran vc_vcref avg vcdiff from=0.9m to=1m
-let vos_mv = abs(vout_avg) * 1000
-let vc_vcref_mv = vc_vcref * 1000
+let vos_mv = abs(vout) * 1000
+let vc_vcref_mv = vcdiff * 1000
 echo "vos_mv = $&vos_mv"
 echo "vc_vcref_mv = $&vc_vcref_mv"
 .endc

@@ -15,13 +15,13 @@ Xload outp outn 0 vga_load
 
 .control
 set num_threads=1
-tran 2u 1m
+* the loop's settled state is its operating point: the integrating capacitor is open at DC and vc is held
+* by the OTA alone (startup.sp shows the loop settling in time)
+op
 let vout = v(outp) - v(outn)
 let vcdiff = v(xvga.vc) - v(xvga.vcref)
-meas tran vout_avg avg vout from=0.9m to=1m
-meas tran vc_vcref avg vcdiff from=0.9m to=1m
-let vos_mixer_mv = abs(vout_avg) * 1000
-let vc_vcref_mv = vc_vcref * 1000
+let vos_mixer_mv = abs(vout) * 1000
+let vc_vcref_mv = vcdiff * 1000
 echo "vos_mixer_mv = $&vos_mixer_mv"
 echo "vc_vcref_mv = $&vc_vcref_mv"
 .endc

@@ -84,9 +84,10 @@ Xrep rip rin rop ron vgr vcref vcref vbn vbna vdd vss vga_stage
 * servo, replica outp against the upper end of the reference string, outn against the lower end
 Xservo refp rop ron refn vg vbgen vdd vss vga_servo
 
-* wire
+* wire (with the replica's own output wiring, 5 fF a side: vga_stage carries no wire loads, since the
+* signal stages' wiring comes from the drawn core's extraction)
 CWG vg vss 20f
-CWR1 rop vss 3f
-CWR2 ron vss 3f
+CWR1 rop vss 8f
+CWR2 ron vss 8f
 
 .ends vga_ctrl

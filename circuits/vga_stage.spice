@@ -73,10 +73,6 @@ XTA10 an vbna vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=
 XTA11 an vbna vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XTA12 an vbna vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* wire
-CWP outp vss 5f
-CWN outn vss 5f
-CWSP sp vss 3f
-CWSN sn vss 3f
+* no wire loads: the drawn core's extraction carries the signal stages' wiring, and vga_ctrl adds the replica's
 
 .ends vga_stage

@@ -174,6 +174,71 @@ Gain bench run time
   gain bench takes about 8 minutes a corner. The mismatch rows use a bench of their own, the gain sweep without the
   diagnostics and the loaded sweep.
 
+Layout of the core
+------------------
+
+layout/vga_core.py draws vga_core with the kit's PCells (KLayout, one at a time) placed and wired by gdstk. A
+stage stands in five rows: the tail units (6 + 6 in P N N P P N N P P N N P between dummies) with the ladder's
+source, the auxiliary tails in the same pattern, the input pair (each side four quarters of 24u/0.3u ng 4 in
+A B B A B A A B) beside the auxiliary pair (halves in A B B A), the degeneration transistors of the four quarters,
+and one row of resistor segments about 250 um long (RD, the segment halves mirrored about each quarter's middle,
+the loads interleaved P N N P P N N P, the gate ladder), each group between dummies of its own kind and length.
+Pins leave a row upwards on Metal2 and downwards on Metal4 to horizontal Metal3 tracks between the rows; nets in
+more than one channel, and the ports, have Metal4 spines at the stage's sides (outputs on the right, facing the
+next stage's inputs); Metal5 buses in the top cell join the three stages. ``signoff run signoff/vga_core.toml``
+passes DRC, LVS (285 devices after merging, 11 ports) and extraction; the area is 0.178 mm2.
+
+DRC: resistor segments at 0.90 um pitch
+  The first rppd segments, 0.90 um apart, left 0.04 um between their pSD and their head EXTBlock (pSD.b, EXTB.b,
+  EXTB.c; 0.31 um needed). At 0.86 um both abut and merge, as rsil's EXTBlock does.
+
+DRC: lone via pads
+  A down pin stacks Via1 to Via3; its Metal2 and Metal3 squares of 0.30 um stood alone under the 0.144 um2
+  minimum area (M2.d, M3.d, 981 of each). The pads between two cuts are 0.30 x 0.50 um.
+
+DRC: segments of other lengths side by side
+  An rppd segment of 30.4 um next to one of 104 um put the short one's head poly 0.16 um from the long one's
+  SalBlock (Sal.d, 0.20 um). Segments of another kind or length now stand 0.64 um further apart.
+
+LVS: bias spines short of their buses
+  With the Metal5 buses moved under the first rows, the spines of vbn and vbna, whose tracks lie in the lowest
+  channels, ended below their buses: two opens and lone Metal4 pads (M4.d). Port spines now reach 20 um, over all
+  the buses. LVS otherwise matched at the first run.
+
+Extraction: the solver
+  Magic's netlist of the first floorplan held 12,264 capacitors, most of them couplings between some 400 nets.
+  ngspice's SPARSE solver fills its matrix with them: one operating point of the noise bench had not finished
+  after 25 minutes. KLU copes (the core bench in 7 s) but gives no .noise output at all, even on the schematic.
+  The whole VGA's benches therefore simulate a netlist written by scripts/extract_core.py from Magic's: couplings
+  between two signal nets (the stage inputs, outputs and source nodes) stay, and every other coupling becomes a
+  capacitor of the same value from each of its nets to vss (more capacitance than Magic's in all). On the core
+  bench the two netlists give 25.223 and 25.214 MHz at tt, 23.202 and 23.193 MHz at slow_cold, 27.474 and
+  27.465 MHz at fast_hot (signoff sim of core.sp with signoff/vga_core.toml and with a copy naming the grounded
+  netlist, on the final floorplan). core_bandwidth itself is judged on Magic's netlist, with KLU in core.sp.
+
+Extraction: run time
+  Magic extracts each finger as a device and each resistor segment as a resistor: the first floorplan, with
+  segments of about 100 um, gave 771 resistors and 354 transistors against 129 and 156 in the schematic, and an
+  operating point of the whole VGA took about 25 s against 8.5 s on the schematic (two operating points timed in
+  ngspice alone: 49 s against 17.6 s). Segments of about 250 um cut the resistors to 387. The gain bench now takes
+  its diagnostic operating points at vctrl 0.2, 0.6 and 1.0 only, the HD3 bench lets the AC analysis find its
+  operating point, and the two offset benches read the settled offset from the operating point instead of 1 ms
+  of transient: the integrating capacitor is open at DC and vc is held by the OTA alone, and on the schematic the
+  two ways agree (offset_mixer 0.958 mV from the operating point against 0.959 mV at 1 ms in the sign-off run of
+  3677c75; offset 0.83 mV against 0.83 mV in the crossing run at tt).
+
+Probes of the extracted core
+  The HD3 bench printed each segment's share of the degeneration current through device names
+  (``@n.xvga.xcore.x1.xd1.xm0...``), which the flat extracted netlist does not have; its nodes are named
+  ``x1_sp`` for ``x1/sp``. The shares are printed by the block bench hd3_vg on the schematic, and the whole VGA's
+  benches probe nodes only.
+
+Coupling of the output spines
+  The outp and outn spines of a stage run side by side, 1 um apart, for about 270 um from the pair to the loads:
+  Magic finds 59 fF between o1p and o1n and 49 fF between outp and outn. With the other wiring this takes the core
+  bench's bandwidth from 32.3 to 25.2 MHz at tt (schematic without wire loads against Magic's netlist, final
+  floorplan). The row holds with margin; wider spacing or a vss spine between them is the remedy if it is needed.
+
 First cut: signal path
 ----------------------
 

@@ -194,13 +194,16 @@ def bench_hd3(stem, frequency, ends, periods=4):
         except ValueError:
             raise MeasureError(f"{path}: the name does not end in a vctrl value") from None
     found = {}
+    if not records:
+        raise MeasureError(f"no record {stem.name}_VCTRL.txt in {stem.parent}")
     for label, vctrl in zip(("min_gain", "max_gain"), ends):
         if vctrl not in records:
             raise MeasureError(f"no record {stem.name}_{vctrl}.txt at the gain end vctrl = {vctrl} V")
+    names = dict(zip(ends, ("min_gain", "max_gain")))
     for vctrl, path in sorted(records.items()):
         time, (signal,) = read_table(path, 1)
         first, _, third = harmonics(time, signal, frequency, periods)
-        name = "min_gain" if vctrl == ends[0] else "max_gain" if vctrl == ends[1] else f"at_{vctrl * 1000:04.0f}mv"
+        name = names.get(vctrl, f"at_{vctrl * 1000:04.0f}mv")
         found[f"{name}_dbc"] = 20 * math.log10(max(third, 1e-30) / first)
         found[f"{name}_swing_mvpp"] = 2000 * first
     middle = [value for name, value in found.items() if name.startswith("at_") and name.endswith("_dbc")]
@@ -261,6 +264,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=["gain", "ac", "hd3", "settle", "loop", "tran"])
     parser.add_argument("table", nargs="*", default=[""], help="tables in the run folder (hd3: the common stem)")
     parser.add_argument("--frequency", type=float, default=1e6)
+    parser.add_argument("--ends", default="0.2,1.0", help="hd3: the vctrl of the gain ends, or 'none' for points between them")
     parser.add_argument("--bound", type=float, default=0.02, help="settle: the bound in volts")
     parser.add_argument("--windows", default="", help="tran: start:stop pairs in seconds")
     parser.add_argument("--reference", type=float, default=1.0, help="tran: source amplitude in volts")
@@ -271,7 +275,8 @@ def main(argv=None):
         values = {
             "gain": lambda: bench_gain([run_folder / name for name in args.table]),
             "ac": lambda: bench_ac(path),
-            "hd3": lambda: bench_hd3(path, args.frequency, (0.2, 1.0)),
+            "hd3": lambda: bench_hd3(path, args.frequency,
+                                     () if args.ends == "none" else tuple(float(v) for v in args.ends.split(","))),
             "settle": lambda: bench_settle(path, args.bound),
             "loop": lambda: bench_loop(run_folder),
             "tran": lambda: bench_tran(path, args.frequency, windows(args.windows), args.reference),

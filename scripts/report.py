@@ -11,12 +11,16 @@ BUILD = Path("build/signoff")
 
 
 def config_rows():
-    """The [[spec]] rows of the locked limits, then the project's own, in the order signoff prints them."""
+    """The [[spec]] rows of the locked limits, then the project's own, then the drawn core's, in the order
+    signoff prints them."""
     import tomllib
     rows = []
-    for path in ("signoff/vga.limits.toml", "signoff/vga.toml"):
+    for path in ("signoff/vga.limits.toml", "signoff/vga.toml", "signoff/vga_core.limits.toml"):
         rows += tomllib.loads(Path(path).read_text()).get("spec", [])
     return rows
+
+
+NETLISTS = {"layout": "extracted core", "schematic": "schematic"}
 
 
 def tables(folders):
@@ -33,7 +37,8 @@ def tables(folders):
             name, where, value, unit, netlist = line.split(",")
             values.setdefault(name, {})[where] = (value, unit, netlist)
     corners = ["tt", "slow_cold", "fast_hot"]
-    lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | Worst mismatch sample | Status |", "|---" * (len(corners) + 5) + "|"]
+    lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | Worst mismatch sample | Netlist | Status |",
+             "|---" * (len(corners) + 6) + "|"]
     for row in config_rows():
         cells = judged.get(row["about"])
         if cells is None:
@@ -42,7 +47,8 @@ def tables(folders):
         found = values.get(row["name"], {})
         each = [f"{float(found[corner][0]):.4g}" if corner in found else "" for corner in corners]
         sample = f"{worst} ({where})" if "sample" in where else ""
-        lines.append(f"| {row['name']} | {limit} | {unit} | " + " | ".join(each) + f" | {sample} | {status} |")
+        netlist = ", ".join(sorted({NETLISTS.get(v[2], v[2]) for v in found.values()}))
+        lines.append(f"| {row['name']} | {limit} | {unit} | " + " | ".join(each) + f" | {sample} | {netlist} | {status} |")
     return lines
 
 
@@ -71,7 +77,7 @@ def plot(records, target, source):
             axes.plot(vctrl, gain, marker="o", markersize=3, label=corner)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("gain at 300 kHz (dB)")
-    axes.set_title(f"Gain against control, schematic ({source})", fontsize=9)
+    axes.set_title(f"Gain against control, extracted core ({source})", fontsize=9)
     axes.grid(True, alpha=0.4)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -89,7 +95,9 @@ def write_readme(path, table, label):
         raise SystemExit(f"report: {path} has no results markers")
     head, rest = text.split(START, 1)
     _, tail = rest.split(END, 1)
-    body = [START, "", f"From {label}. Every figure is from the schematic netlists; no layout is extracted yet.", "", *table, "", END]
+    body = [START, "", f"From {label}. 'extracted core' marks a figure of the drawn vga_core's extracted netlist (in the "
+            "whole VGA's benches with the schematic vga_ctrl, vga_dcoc and vga_bias; core_bandwidth on the core alone).",
+            "", *table, "", END]
     path.write_text(head + "\n".join(body) + tail)
     print(f"wrote the results table into {path}")
 
@@ -107,7 +115,7 @@ def main():
         folders = sorted(BUILD.glob("vga.sim.*"))
         gain_folder, source = BUILD / "vga.sim.gain", "signoff sim gain --corner tt"
     else:
-        folders = [BUILD / args.run]
+        folders = [BUILD / args.run, BUILD / "vga_core"]
         gain_folder, source = BUILD / args.run, "signoff run signoff/vga.toml"
     if not folders:
         raise SystemExit("report: no run under build/signoff")

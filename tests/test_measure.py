@@ -164,6 +164,16 @@ def test_hd3_bench_without_a_gain_end_fails(tmp_path):
         measure.bench_hd3(tmp_path / "hd3", 1e6, (0.2, 1.0))
 
 
+def test_hd3_bench_between_the_ends_needs_no_end(tmp_path):
+    for vctrl, share in ((0.3, 0.03), (0.6, 0.003)):
+        write_pairs(tmp_path / f"hd3_{vctrl}.txt", *tone(share, periods=6, points=6000))
+    found = measure.bench_hd3(tmp_path / "hd3", 1e6, ())
+    assert found["mid_gain_dbc"] == pytest.approx(-30.46, abs=0.05)
+    assert "min_gain_dbc" not in found and "max_gain_dbc" not in found
+    with pytest.raises(measure.MeasureError):
+        measure.bench_hd3(tmp_path / "none", 1e6, ())
+
+
 # stability
 
 def probe_runs(forward, source_resistance, load):
