@@ -233,6 +233,28 @@ Probes of the extracted core
   ``x1_sp`` for ``x1/sp``. The shares are printed by the block bench hd3_vg on the schematic, and the whole VGA's
   benches probe nodes only.
 
+HD3 bench past its time-out
+  With the extracted core the HD3 bench (eight vctrl points, each an AC analysis and 6 us of transient) had not
+  finished after signoff's 30 minutes at any corner while the other benches shared the cores, so the first whole
+  run on the extracted core gave no HD3 figure. The bench is split: hd3.sp runs the two gain ends of the locked
+  rows and hd3_mid.sp the six points between them (the project's row hd3_mid_gain), in parallel, and the long
+  benches may take 60 minutes.
+
+Mismatch draws follow the netlist
+  The 30 samples draw one value a device in the order of the netlist, so the extracted core, with a device a
+  finger and a resistor a segment, gives another set of draws than the schematic for every block. The gain-law
+  rows under mismatch read 1.97 dB, 36.8 dB and 37.9 dB at their worst (2, 7 and 1 of 30 outside) in the first
+  whole run on the extracted core, against 3.59 dB, 37.8 dB and 36.8 dB on the schematic: a different sample of
+  the same spread, not an improvement.
+
+An operating point by the transient fallback
+  In that run the diagnostic operating point of the gain bench at vctrl 1.0 V, slow_cold, converged only by
+  ngspice's transient fallback after gmin and source stepping failed, and printed a servo error of -161 mV; signoff
+  notes it for the gain and ac_max benches. The AC analysis's own operating point at that vctrl gave the maximum
+  gain, 41.96 dB against 41.88 dB on the schematic. Gmin stepping took about 3,000 Newton iterations for one
+  operating point; source stepping alone (gminsteps=0) took about 1,000 and halved the time in ngspice alone, a
+  change to every bench not yet made.
+
 Coupling of the output spines
   The outp and outn spines of a stage run side by side, 1 um apart, for about 270 um from the pair to the loads:
   Magic finds 59 fF between o1p and o1n and 49 fF between outp and outn. With the other wiring this takes the core

@@ -185,7 +185,7 @@ def bench_ac(path):
     return {"fhp_khz": low / 1e3, "bw_mhz": high / 1e6, "peak_db": peak}
 
 
-def bench_hd3(stem, frequency, ends, periods=4):
+def bench_hd3(stem, frequency, ends, periods=4, swing_mvpp=300.0):
     """HD3 of the records STEM_VCTRL.txt: at the two gain ends, at each vctrl between them, and the worst between."""
     records = {}
     for path in stem.parent.glob(f"{stem.name}_*.txt"):
@@ -206,6 +206,9 @@ def bench_hd3(stem, frequency, ends, periods=4):
         name = names.get(vctrl, f"at_{vctrl * 1000:04.0f}mv")
         found[f"{name}_dbc"] = 20 * math.log10(max(third, 1e-30) / first)
         found[f"{name}_swing_mvpp"] = 2000 * first
+        if abs(2000 * first / swing_mvpp - 1) > 0.1:
+            # the bench sets the drive from an AC analysis; a wrong operating point there gives another swing
+            raise MeasureError(f"{path.name}: {2000 * first:.1f} mVpp at the output, not the row's {swing_mvpp:g} mVpp")
     middle = [value for name, value in found.items() if name.startswith("at_") and name.endswith("_dbc")]
     if middle:
         found["mid_gain_dbc"] = max(middle)

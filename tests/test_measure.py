@@ -164,6 +164,14 @@ def test_hd3_bench_without_a_gain_end_fails(tmp_path):
         measure.bench_hd3(tmp_path / "hd3", 1e6, (0.2, 1.0))
 
 
+def test_hd3_bench_refuses_a_record_at_another_swing(tmp_path):
+    time, signal = tone(0.001, periods=6, points=6000)
+    write_pairs(tmp_path / "hd3_0.2.txt", time, signal)
+    write_pairs(tmp_path / "hd3_1.0.txt", time, 4.0 * signal)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_hd3(tmp_path / "hd3", 1e6, (0.2, 1.0))
+
+
 def test_hd3_bench_between_the_ends_needs_no_end(tmp_path):
     for vctrl, share in ((0.3, 0.03), (0.6, 0.003)):
         write_pairs(tmp_path / f"hd3_{vctrl}.txt", *tone(share, periods=6, points=6000))
