@@ -248,18 +248,53 @@ Mismatch draws follow the netlist
   the same spread, not an improvement.
 
 An operating point by the transient fallback
-  In that run the diagnostic operating point of the gain bench at vctrl 1.0 V, slow_cold, converged only by
-  ngspice's transient fallback after gmin and source stepping failed, and printed a servo error of -161 mV; signoff
-  notes it for the gain and ac_max benches. The AC analysis's own operating point at that vctrl gave the maximum
-  gain, 41.96 dB against 41.88 dB on the schematic. Gmin stepping took about 3,000 Newton iterations for one
-  operating point; source stepping alone (gminsteps=0) took about 1,000 and halved the time in ngspice alone, a
-  change to every bench not yet made.
+  With the extracted core the operating point at vctrl 1.0 V, slow_cold, failed dynamic gmin, true gmin and source
+  stepping in some decks, and ngspice's transient fallback ended in a wrong state: 2.4 dB of gain instead of 41.9
+  dB (ngspice alone on the HD3 deck). In the first whole run it printed a servo error of -161 mV in the gain
+  bench's diagnostics; in the next, the HD3 bench took its drive from that AC analysis and drove the output to
+  1.23 Vpp, so HD3 at maximum gain read -9.6 dBc at slow_cold. With rshunt = 1e12 (1 Tohm from every node to
+  ground, in the configuration's ngspice options) the same operating point converges by gmin stepping to 41.94 dB
+  in 26 s; the leak is 1 pA a volt, three orders under the offset OTA's 2.5 nA. The HD3 post-processing now fails a
+  record whose swing is more than 10% from the row's 300 mVpp (the good records lie within 296 to 311 mVpp).
+  Gmin stepping takes about 3,000 Newton iterations for one operating point; source stepping alone (gminsteps=0)
+  took about 1,000 and halved the time in ngspice alone, but failed on this operating point, so it is not used.
 
 Coupling of the output spines
   The outp and outn spines of a stage run side by side, 1 um apart, for about 270 um from the pair to the loads:
   Magic finds 59 fF between o1p and o1n and 49 fF between outp and outn. With the other wiring this takes the core
   bench's bandwidth from 32.3 to 25.2 MHz at tt (schematic without wire loads against Magic's netlist, final
   floorplan). The row holds with margin; wider spacing or a vss spine between them is the remedy if it is needed.
+
+Schematic to extracted core
+  The figures of the rows judged on the extracted core, from the sign-off run of 3677c75 (schematic with estimated
+  wire loads) and the CI run of 1dc7500 (extracted core, schematic ctrl, dcoc and bias), tt / slow_cold / fast_hot:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Row
+       - Schematic
+       - Extracted core
+     * - gain_span (dB)
+       - 41.38 / 43.01 / 40.32
+       - 41.41 / 43.04 / 40.31
+     * - gain_max (dB)
+       - 39.96 / 41.88 / 38.90
+       - 40.07 / 41.96 / 39.00
+     * - bandwidth (MHz)
+       - 28.11 / 26.22 / 30.52
+       - 22.66 / 21.04 / 24.77
+     * - offset, worst of 30 samples (mV)
+       - 5.49
+       - 5.99
+     * - core_bandwidth, core bench (MHz)
+       - 32.29 / 29.85 / 35.00 (no wire loads)
+       - 25.22 / 23.20 / 27.47
+
+  The law's figures hold, as the servo sets the gain whatever the wiring; the bandwidth loses about a fifth to the
+  wiring (the output spines above). The offset samples are other draws (see above). offset_mixer reads 1.71 / 2.59
+  / 0.56 mV against 0.95 / 1.65 / 0.20 mV in the first whole run on the extracted core without rshunt: the 1 Tohm
+  shunts add about 0.8 mV of residual offset, against the 20 mV row.
 
 First cut: signal path
 ----------------------

@@ -20,13 +20,29 @@ def config_rows():
     return rows
 
 
-NETLISTS = {"layout": "extracted core", "schematic": "schematic"}
+NETLISTS = {"layout": "extracted core"}
+
+
+def schematic_cells(folder):
+    """The blocks that a run simulated from their schematics while others were extracted, from signoff's notes."""
+    import json
+    import re
+    report = folder / "report.json"
+    if not report.is_file():
+        return []
+    notes = json.loads(report.read_text()).get("checks", {}).get("spec", {}).get("notes", [])
+    for note in notes:
+        found = re.match(r"([\w, ]+): simulated from the SPICE netlist, with no layout extracted", note)
+        if found:
+            return [cell.strip() for cell in found.group(1).split(",")]
+    return []
 
 
 def tables(folders):
     """One line a row: its limit, its figure at each corner, the worst mismatch sample, and signoff's own status."""
     judged, values = {}, {}
     for folder in folders:
+        schematic = schematic_cells(folder)
         table, figures = folder / "spec" / "table.md", folder / "spec" / "values.csv"
         if not table.is_file() or not figures.is_file():
             raise SystemExit(f"report: {folder}/spec holds no table.md or values.csv; did the run finish?")
@@ -35,6 +51,9 @@ def tables(folders):
             judged.setdefault(cells[0], cells)
         for line in figures.read_text().strip().split("\n")[1:]:
             name, where, value, unit, netlist = line.split(",")
+            if netlist == "schematic" and schematic:
+                # signoff says 'schematic' when any block is; its notes name the blocks without a layout
+                netlist = f"extracted core; schematic {', '.join(schematic)}"
             values.setdefault(name, {})[where] = (value, unit, netlist)
     corners = ["tt", "slow_cold", "fast_hot"]
     lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | Worst mismatch sample | Netlist | Status |",
