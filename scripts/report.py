@@ -28,11 +28,17 @@ def schematic_cells(folder):
     import json
     import re
     report = folder / "report.json"
-    if not report.is_file():
+    if report.is_file():
+        notes = json.loads(report.read_text()).get("checks", {}).get("spec", {}).get("notes", [])
+        for note in notes:
+            found = re.match(r"([\w, ]+): simulated from the SPICE netlist, with no layout extracted", note)
+            if found:
+                return [cell.strip() for cell in found.group(1).split(",")]
         return []
-    notes = json.loads(report.read_text()).get("checks", {}).get("spec", {}).get("notes", [])
-    for note in notes:
-        found = re.match(r"([\w, ]+): simulated from the SPICE netlist, with no layout extracted", note)
+    # a 'signoff sim' run of make: its log (build/typical/BENCH.log) ends 'Not a sign-off. Schematic of ...;'
+    log = Path("build/typical") / (folder.name.split(".sim.", 1)[-1] + ".log")
+    if log.is_file():
+        found = re.search(r"Not a sign-off\. Schematic of ([\w, ]+);", log.read_text())
         if found:
             return [cell.strip() for cell in found.group(1).split(",")]
     return []
@@ -51,7 +57,7 @@ def tables(folders):
             judged.setdefault(cells[0], cells)
         for line in figures.read_text().strip().split("\n")[1:]:
             name, where, value, unit, netlist = line.split(",")
-            if netlist == "schematic" and schematic:
+            if netlist == "schematic" and schematic and "vga_core" not in schematic:
                 # signoff says 'schematic' when any block is; its notes name the blocks without a layout
                 netlist = f"extracted core; schematic {', '.join(schematic)}"
             values.setdefault(name, {})[where] = (value, unit, netlist)
