@@ -31,14 +31,10 @@ test: $(STAMP) $(EXTRACTED)
 
 # the drawn core (gdstk and the kit's PCells through KLayout) and the extracted netlist that the whole
 # VGA's benches simulate (scripts/extract_core.py); nothing built is committed
-layout: $(STAMP)
-	$(PYTHON) layout/vga_core.py --out $(LAYOUT)
+layout: gds
 	$(PYTHON) scripts/extract_core.py
 
-gds: $(STAMP)
-	$(PYTHON) layout/vga_core.py --out $(LAYOUT)
-
-$(LAYOUT): layout/vga_core.py $(STAMP)
+gds $(LAYOUT): layout/vga_core.py $(STAMP)
 	$(PYTHON) layout/vga_core.py --out $(LAYOUT)
 
 $(EXTRACTED): $(LAYOUT) scripts/extract_core.py circuits/vga_core.spice circuits/vga_stage.spice circuits/vga_degen.spice
