@@ -3,10 +3,10 @@
 PYTHON ?= python3
 CONFIG := signoff/vga.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := gain ac_max offset offset_mixer hd3 hd3_mid power noise tran loop startup
+BENCHES := gain ac_max offset offset_mixer hd3 hd3_mid power noise tran loop startup model
 STAMP := build/.python-packages
 
-.PHONY: all test layout gds layout-png gmid law blocks crossings clean
+.PHONY: all test layout gds layout-png datasheet gmid law blocks crossings recovery clean
 
 LAYOUT := build/gds/vga_core.gds
 EXTRACTED := build/extracted/vga_core_grounded.spice
@@ -44,6 +44,13 @@ $(EXTRACTED): $(LAYOUT) scripts/extract_core.py circuits/vga_core.spice circuits
 layout-png: $(STAMP)
 	$(PYTHON) layout/vga_core.py --out $(LAYOUT) --png doc/vga_core_layout.png
 
+# the datasheet's plots and tables (doc/datasheet.rst) from finished sign-off runs of vga and vga_core:
+# make datasheet LABEL="CI run of COMMIT (DATE)" RUN_ROOT=CLONE
+LABEL ?=
+RUN_ROOT ?= .
+datasheet: $(STAMP)
+	$(PYTHON) scripts/datasheet.py --run-root $(RUN_ROOT) --label "$(LABEL)"
+
 gmid: $(STAMP)
 	$(PYTHON) scripts/gmid.py --out build/gmid
 
@@ -69,6 +76,31 @@ crossings: $(STAMP)
 	  signoff sim crossings/vga_crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
 	  grep -E '^[a-z_0-9]+ [a-z_]+:' build/crossings/$$bench.$$corner.log || tail -3 build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# gain-step recovery on the model: the model bench fits the model at each corner in parallel, then
+# scripts/recovery.py steps vctrl on it and writes its table into doc/design_notes.rst. A missed model row
+# leaves the fit in place; a model bench whose command failed stops the target.
+RECOVERY_CORNERS := tt slow_cold fast_hot
+recovery: $(STAMP)
+	@mkdir -p build/recovery
+	@echo "== model bench at $(RECOVERY_CORNERS) in parallel (each signoff sim writes build/recovery/model.CORNER)"
+	@for corner in $(RECOVERY_CORNERS); do \
+	  ( signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/recovery/model.$$corner \
+	      > build/recovery/model.$$corner.log 2>&1; \
+	    echo $$? > build/recovery/model.$$corner.status ) & \
+	done; wait
+	@failed=""; for corner in $(RECOVERY_CORNERS); do \
+	  echo "== model ($$corner)"; status=$$(cat build/recovery/model.$$corner.status); \
+	  grep -E '^(model $$corner:|row )' build/recovery/model.$$corner.log || tail -5 build/recovery/model.$$corner.log; \
+	  if [ "$$status" != 0 ] && ! grep -qE "^model $$corner: [a-z_0-9]+=" build/recovery/model.$$corner.log; then \
+	    echo "signoff sim model at $$corner exited with $$status and printed no figures: the model bench failed, see build/recovery/model.$$corner.log"; \
+	    failed="$$failed $$corner"; \
+	  elif [ "$$status" != 0 ]; then \
+	    echo "signoff sim model at $$corner exited with $$status: a model row missed there, see build/recovery/model.$$corner.log"; \
+	  fi; \
+	done; \
+	if [ -n "$$failed" ]; then echo "recovery: no fitted model at$$failed, so the steps were not run"; exit 1; fi
+	$(PYTHON) scripts/recovery.py $(RECOVERY_CORNERS)
 
 $(STAMP): requirements.txt
 	@mkdir -p build

@@ -16,7 +16,7 @@ Xload outp outn 0 vga_load
 .control
 set num_threads=1
 op
-ac dec 20 100 100meg
+ac dec 20 100 1g
 let gain = db(v(outp) - v(outn))
 wrdata ac_max.txt gain
 .endc

@@ -1,4 +1,4 @@
-VGA residual output offset at maximum gain with 10 mV of differential DC offset from the mixer
+VGA residual output offset at maximum gain with 10 mV of differential DC offset from the mixer, either sign
 .include ../circuits/vga.spice
 .include fixture.spice
 
@@ -20,9 +20,22 @@ set num_threads=1
 op
 let vout = v(outp) - v(outn)
 let vcdiff = v(xvga.vc) - v(xvga.vcref)
-let vos_mixer_mv = abs(vout) * 1000
-let vc_vcref_mv = vcdiff * 1000
+let positive_mv = abs(vout) * 1000
+let vc_vcref_pos_mv = vcdiff * 1000
+echo "vos_mixer_pos_mv = $&positive_mv"
+echo "vc_vcref_pos_mv = $&vc_vcref_pos_mv"
+set positive = "$&positive_mv"
+
+alter vsp dc = -5m
+alter vsn dc = 5m
+op
+let vout = v(outp) - v(outn)
+let vcdiff = v(xvga.vc) - v(xvga.vcref)
+let negative_mv = abs(vout) * 1000
+let vc_vcref_neg_mv = vcdiff * 1000
+echo "vos_mixer_neg_mv = $&negative_mv"
+echo "vc_vcref_neg_mv = $&vc_vcref_neg_mv"
+let vos_mixer_mv = max(negative_mv, $positive)
 echo "vos_mixer_mv = $&vos_mixer_mv"
-echo "vc_vcref_mv = $&vc_vcref_mv"
 .endc
 .end

@@ -179,10 +179,13 @@ def bench_gain(paths):
     return found
 
 
-def bench_ac(path):
+def bench_ac(path, reference_hz=300e3):
     freq, (gain_db,) = read_table(path, 1)
     low, high, peak = corners(freq, gain_db)
-    return {"fhp_khz": low / 1e3, "bw_mhz": high / 1e6, "peak_db": peak}
+    if not freq[0] <= reference_hz <= freq[-1]:
+        raise MeasureError(f"the sweep does not reach {reference_hz:g} Hz")
+    gain = float(np.interp(math.log10(reference_hz), np.log10(freq), gain_db))
+    return {"fhp_khz": low / 1e3, "bw_mhz": high / 1e6, "peak_db": peak, "gain_db": gain}
 
 
 def bench_hd3(stem, frequency, ends, periods=4, swing_mvpp=300.0):

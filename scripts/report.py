@@ -2,21 +2,27 @@
 """Results table and gain plot from the sign-off runs in build/signoff."""
 
 import argparse
+import csv
 import sys
 from pathlib import Path
 
 import numpy as np
 
 BUILD = Path("build/signoff")
+CORNERS = ["tt", "slow_cold", "fast_hot"]
 
 
-def config_rows():
+class RunError(Exception):
+    pass
+
+
+def config_rows(root=Path(".")):
     """The [[spec]] rows of the locked limits, then the project's own, then the drawn core's, in the order
     signoff prints them."""
     import tomllib
     rows = []
     for path in ("signoff/vga.limits.toml", "signoff/vga.toml", "signoff/vga_core.limits.toml"):
-        rows += tomllib.loads(Path(path).read_text()).get("spec", [])
+        rows += tomllib.loads((Path(root) / path).read_text()).get("spec", [])
     return rows
 
 
@@ -44,33 +50,57 @@ def schematic_cells(folder):
     return []
 
 
+def spec_files(folder):
+    table, figures = folder / "spec" / "table.md", folder / "spec" / "values.csv"
+    if not table.is_file() or not figures.is_file():
+        raise RunError(f"{folder}/spec holds no table.md or values.csv; did the run finish?")
+    return table, figures
+
+
+def judged_rows(folder):
+    """signoff's table.md of a run, one list of cells a row, by the row's about text."""
+    judged = {}
+    for line in spec_files(folder)[0].read_text().strip().split("\n")[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        judged.setdefault(cells[0], cells)
+    return judged
+
+
+def figures_of(folder):
+    """values.csv of a run as (row, where, value, unit, netlist), with the netlist named as in the tables."""
+    schematic = schematic_cells(folder)
+    path = spec_files(folder)[1]
+    found = []
+    for number, fields in enumerate(csv.reader(path.read_text().strip().split("\n"))):
+        if len(fields) != 5:
+            raise RunError(f"{path}: line {number + 1} is not row,where,value,unit,netlist")
+        if number == 0:
+            continue
+        name, where, value, unit, netlist = fields
+        if netlist == "schematic" and schematic and "vga_core" not in schematic:
+            # signoff says 'schematic' when any block is; its notes name the blocks without a layout
+            netlist = f"extracted core; schematic {', '.join(schematic)}"
+        found.append((name, where, value, unit, netlist))
+    return found
+
+
 def tables(folders):
     """One line a row: its limit, its figure at each corner, the worst mismatch sample, and signoff's own status."""
     judged, values = {}, {}
     for folder in folders:
-        schematic = schematic_cells(folder)
-        table, figures = folder / "spec" / "table.md", folder / "spec" / "values.csv"
-        if not table.is_file() or not figures.is_file():
-            raise SystemExit(f"report: {folder}/spec holds no table.md or values.csv; did the run finish?")
-        for line in table.read_text().strip().split("\n")[2:]:
-            cells = [cell.strip() for cell in line.strip("|").split("|")]
-            judged.setdefault(cells[0], cells)
-        for line in figures.read_text().strip().split("\n")[1:]:
-            name, where, value, unit, netlist = line.split(",")
-            if netlist == "schematic" and schematic and "vga_core" not in schematic:
-                # signoff says 'schematic' when any block is; its notes name the blocks without a layout
-                netlist = f"extracted core; schematic {', '.join(schematic)}"
+        for about, cells in judged_rows(folder).items():
+            judged.setdefault(about, cells)
+        for name, where, value, unit, netlist in figures_of(folder):
             values.setdefault(name, {})[where] = (value, unit, netlist)
-    corners = ["tt", "slow_cold", "fast_hot"]
-    lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | Worst mismatch sample | Netlist | Status |",
-             "|---" * (len(corners) + 6) + "|"]
+    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Worst mismatch sample | Netlist | Status |",
+             "|---" * (len(CORNERS) + 6) + "|"]
     for row in config_rows():
         cells = judged.get(row["about"])
         if cells is None:
             continue
         limit, worst, unit, where, status = cells[1], cells[2], cells[3], cells[4], cells[7]
         found = values.get(row["name"], {})
-        each = [f"{float(found[corner][0]):.4g}" if corner in found else "" for corner in corners]
+        each = [f"{float(found[corner][0]):.4g}" if corner in found else "" for corner in CORNERS]
         sample = f"{worst} ({where})" if "sample" in where else ""
         netlist = ", ".join(sorted({NETLISTS.get(v[2], v[2]) for v in found.values()}))
         lines.append(f"| {row['name']} | {limit} | {unit} | " + " | ".join(each) + f" | {sample} | {netlist} | {status} |")
@@ -88,7 +118,7 @@ def gain_records(folder):
     return found
 
 
-def plot(records, target, source):
+def plot(records, target, source, netlist="extracted core"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -102,7 +132,7 @@ def plot(records, target, source):
             axes.plot(vctrl, gain, marker="o", markersize=3, label=corner)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("gain at 300 kHz (dB)")
-    axes.set_title(f"Gain against control, extracted core ({source})", fontsize=9)
+    axes.set_title(f"Gain against control, {netlist} ({source})", fontsize=9)
     axes.grid(True, alpha=0.4)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -114,16 +144,23 @@ START = "<!-- results: generated by scripts/report.py from the sign-off run name
 END = "<!-- end of results -->"
 
 
+def between(text, start, end, lines):
+    """text with what stands between the markers start and end replaced by lines, or None if a marker is missing."""
+    if start not in text or end not in text:
+        return None
+    head, rest = text.split(start, 1)
+    _, tail = rest.split(end, 1)
+    return head + "\n".join([start, *lines, end]) + tail
+
+
 def write_readme(path, table, label):
-    text = path.read_text()
-    if START not in text or END not in text:
-        raise SystemExit(f"report: {path} has no results markers")
-    head, rest = text.split(START, 1)
-    _, tail = rest.split(END, 1)
-    body = [START, "", f"From {label}. 'extracted core' marks a figure of the drawn vga_core's extracted netlist (in the "
+    body = ["", f"From {label}. 'extracted core' marks a figure of the drawn vga_core's extracted netlist (in the "
             "whole VGA's benches with the schematic vga_ctrl, vga_dcoc and vga_bias; core_bandwidth on the core alone).",
-            "", *table, "", END]
-    path.write_text(head + "\n".join(body) + tail)
+            "", *table, ""]
+    text = between(path.read_text(), START, END, body)
+    if text is None:
+        raise SystemExit(f"report: {path} has no results markers")
+    path.write_text(text)
     print(f"wrote the results table into {path}")
 
 
@@ -144,7 +181,10 @@ def main():
         gain_folder, source = BUILD / args.run, "signoff run signoff/vga.toml"
     if not folders:
         raise SystemExit("report: no run under build/signoff")
-    table = tables(folders)
+    try:
+        table = tables(folders)
+    except RunError as error:
+        raise SystemExit(f"report: {error}") from None
     print("\n".join(table))
     if args.readme:
         write_readme(Path(args.readme), table, args.label or source)

@@ -1,0 +1,19 @@
+Model bench: the servoed replica stage of vga_ctrl against vctrl
+.include model_cells.spice
+
+Vdd vdd 0 {vdd}
+Iref vdd ibias 10u
+Vctl ctl 0 0.6
+Rctl ctl vctrl 10k
+Xctrl vctrl vg vg vi vi vcmo vbn vbna vcref vbgen vdd 0 vga_ctrl
+Xbias ibias vbn vbna vbgen vbota vcref vcmo vcmi trs trs cmb cmb vdd 0 vga_bias
+
+.control
+set num_threads=1
+op
+dc vctl 0.2 1.0 0.05
+let gain = (v(xctrl.rop) - v(xctrl.ron)) / (v(xctrl.rip) - v(xctrl.rin))
+let vgate = v(vg)
+wrdata law.txt gain vgate
+.endc
+.end

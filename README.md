@@ -119,17 +119,9 @@ the design notes). A reference made of resistor ratios is the fix we see (case B
 ## Changes from the original
 
 The original is the 0.35 um, 3.3 V design of the thesis "A CMOS dB-linear VGA with DC offset cancellation for
-direct-conversion receiver" (chapters 4 and 5). The technique is kept: three identical source-degenerated stages
-under one control, whose gain is made exponential by the Taylor series of exp(x), with compensation for the
-degeneration device's threshold and source voltage and for the rise of gm. What changed, and why:
-
-| Original | Here | Why |
-|---|---|---|
-| 60 dB in three stages with active loads and a common-mode feedback in each stage | 40 dB in three DC-coupled stages with rsil loads and T/R_rsil tails | 1.2 V leaves no room for active loads and their common-mode loop; gm RL becomes a ratio of rsil resistors that holds over temperature |
-| Degeneration by one triode MOS | rsil RD in parallel with MOS segments in series with resistors, on a gate ladder | RD sets the minimum gain; at 1.2 V the degeneration device works near threshold, and the segments keep its weak-inversion current out of the signal |
-| Exponential voltage on the MD gate, with a fixed current for V_s + V_th and I_CS > 4 I0 against gm compression | A servo that forces a replica stage's gain to (R_B / R_A) (N / D) | near threshold a fixed V_s + V_th term is wrong; the servo takes out threshold, source voltage, gm and ro at every operating point |
-| Taylor terms from one current squarer | N = I0 (1 + x) + S and D = I0 (1 - x) + S, S from two weak-inversion translinear squarers less a third at x = 0 | the linear terms come straight from the V-I converter, so squarer errors land only on the small square term |
-| Offset cancelled by a joint I/Q loop (multiplier, low-pass filter, integrators, adaptive bandwidth) at a unity-gain buffer | One continuous-time loop a path: a 2.5 nA OTA integrating onto a thick-oxide MOS capacitor, driving an auxiliary pair in each stage | the I/Q loop is later work; thin-oxide gate leakage would open a loop at nanoamperes |
+direct-conversion receiver" (chapters 4 and 5). Its technique is kept: three identical source-degenerated stages
+whose gain is made exponential by the Taylor series of exp(x). At 1.2 V the loads, the degeneration, the law's
+compensation and the offset loop are new, and [the datasheet](doc/datasheet.rst) gives each change with its reason.
 
 ## Running it
 
@@ -155,6 +147,8 @@ targets, none of them part of CI:
 | `make layout` | the core's GDS (layout/vga_core.py) and its extracted netlist (scripts/extract_core.py); `make` and `make test` run it when the script changes |
 | `make gds` | the core's GDS alone (what the layout fault rebuilds) |
 | `make layout-png` | the layout picture in doc/ |
+| `make datasheet LABEL="..."` | the datasheet's plots and tables in doc/datasheet.rst from the sign-off runs in build/signoff (of another clone with `RUN_ROOT=PATH`), LABEL naming the run |
+| `make recovery` | the model bench at tt, slow_cold and fast_hot in parallel, then gain steps of vctrl on the fitted model with 10 mV of mixer offset and a 1 MHz tone (scripts/recovery.py), its table in doc/design_notes.rst |
 
 ## Layout
 
