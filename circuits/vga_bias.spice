@@ -97,22 +97,8 @@ XBZ bz cmb_out vss rsil w=1u l=1400u b=0
 XBR cmb_out vcmo vss rsil w=2u l=140u b=0
 * 500 ohm isolates the load capacitance from the loop
 
-* vcref above the replica output common mode, through a low-pass
-* The OTA's output can't fall below its tail node, only 0.14 V under vcmi at fast_hot, while far above vcref
-* the auxiliary half on vc goes into triode. vcref sits a vbn current times rppd above vcmi (55 mV at 27 C,
-* growing with temperature) so that 10 mV of mixer offset of either sign is cancelled at every corner.
-XSN sfb vbn vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* one eighth of a tail unit, about 1.56 uA
-XSPD sfb sfb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XSP vrs sfb vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XRS vrs vcmi vss rppd w=0.5u l=68u b=0
-* 35 kohm, 55 mV at 27 C
-XRC vrs vcref vss rhigh w=0.5u l=400u b=0
-* about 1.1 Mohm
-XCR1 vss vcref vss vss sg13_hv_nmos w=20u l=20u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
-XCR2 vss vcref vss vss sg13_hv_nmos w=20u l=20u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
-XCR3 vss vcref vss vss sg13_hv_nmos w=20u l=20u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
-* about 4.7 pF of thick-oxide gate, a 30 kHz corner that keeps the T/R servo's and the vcmi replica's noise off
-* the auxiliary pairs; a thin-oxide gate leaked 0.24 uA at fast_hot and pulled vcref 0.13 V down
+* vcref on the replica output common mode
+XRC vcmi vcref vss rsil w=1u l=10u b=0
+* vcref at the stage output common mode keeps the auxiliary pair saturated and its tails out of triode for either sign of correction
 
 .ends vga_bias

@@ -617,3 +617,10 @@ Gain law under mismatch
   1.43 dB, so the ladder steps are not the cause. The stages' internal DC offsets at vctrl 0.6 V (sigma 0.8, 1.5
   and 1.9 mV across the sources of stages 1 to 3) are too small to move the segments' weak-inversion conductance
   by that much. The cause is not found yet, and the three mismatch rows stay on the pending list.
+
+vcref change taken out
+  The CI run of commit b36d516 (vcref 55 mV above vcmi, RC low-pass on vcref) missed rows that the change had met
+  before it: dB-linearity 2.39 to 2.65 dB at every corner, span 39.6 dB at fast_hot, start-up 5.49 ms at
+  slow_cold and model agreement 2.9 to 3.1 dB. The replica's auxiliary gates sit on vcref too, so the shift moves
+  the replica against the signal stages. vga_bias is back to vcref strapped to vcmi; the negative sign of mixer
+  offset at fast_hot and the noise stretch row are open again, and the change was not rerun through CI.

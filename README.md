@@ -74,9 +74,11 @@ The core is drawn and extracted: DRC and LVS pass, core_bandwidth holds on the c
 every bench of the whole VGA simulates the extracted core. Every locked row that these netlists can judge is met at
 tt, slow_cold and fast_hot: span 40.3 to 43.0 dB, maximum gain 39.0 to 42.0 dB, 0.18 to 0.32 dB of dB-linearity
 error, bandwidth 21.0 to 24.8 MHz and a worst offset of 6.0 mV in 30 samples. The rows still open are the mid-gain
-HD3 at slow_cold (-39.1 dBc), the three gain-law rows under mismatch (the replica stage's own output offset moves
-the law in a few samples) and the model's agreement; the noise stretch row reads 19 to 27 nV/rtHz. signoff/pending
-lists each with its reason, and doc/design_notes.rst records the failures met and their fixes, the layout's among
+HD3 at slow_cold (-39.1 dBc) and the three gain-law rows under mismatch (the signal stages part from the replica
+in a few samples). The Verilog-A model (models/vga.va) is fitted at each corner by the model bench and agreed with
+the whole VGA within 0.45, 0.65 and 0.43 dB at tt, slow_cold and fast_hot in its first runs (signoff sim, before the
+vcref change below). offset_mixer now applies both signs of mixer offset, and -10 mV is not cancelled at fast_hot (54 mV left at the
+output). A vcref shift that mended it moved the gain law in CI and was taken out (design notes). signoff/pending lists each open row with its reason, and doc/design_notes.rst records the failures met and their fixes, the layout's among
 them.
 
 ## Blocks
@@ -171,4 +173,4 @@ netlist that the whole VGA's benches simulate; nothing built is committed.
 | whole-VGA benches | simulate the extracted core (couplings off the signal path split to vss, scripts/extract_core.py) with the schematic ctrl, dcoc and bias |
 | planted layout fault (an auxiliary half's drains on the other output) | caught by LVS |
 | vga_ctrl's replica stage, vga_bias, vga_dcoc | schematics, not drawn |
-| Verilog-A model and its bench | not built yet, pending |
+| Verilog-A model and its bench | built: models/vga.va, scripts/model_bench.py; see doc/datasheet.rst |
