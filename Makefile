@@ -68,12 +68,17 @@ blocks: $(STAMP)
 	  grep -E '^[a-z_0-9]+ [a-z_]+:' build/blocks/$$bench.$$corner.log || tail -3 build/blocks/$$bench.$$corner.log; \
 	done; done
 
-# once outside CI: the shortest benches at the crossings of the specification's ranges
-CROSSINGS := ss_hot_low_rwcs ff_hot_low ss_cold_low_pbcs ff_hot_high_pwcs tt_cm_low tt_cm_high
+# once outside CI: the shortest benches at the crossings of the specification's ranges and at the temperature
+# ends at typical process, JOBS runs at a time
+CROSSINGS := ss_hot_low_rwcs ff_hot_low ss_cold_low_pbcs ff_hot_high_pwcs tt_cm_low tt_cm_high tt_cold tt_hot
+CROSSING_BENCHES := gain offset offset_mixer hd3 hd3_mid
+JOBS ?= 8
 crossings: $(STAMP)
 	@mkdir -p build/crossings
-	@for bench in gain hd3 hd3_mid offset; do for corner in $(CROSSINGS); do \
-	  signoff sim crossings/vga_crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim crossings/vga_crossings.toml $$0 --corner $$1 --samples 0 \
+	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "signoff sim $$0 at $$1 exited with $$?"'
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	  grep -E '^[a-z_0-9]+ [a-z_]+:' build/crossings/$$bench.$$corner.log || tail -3 build/crossings/$$bench.$$corner.log; \
 	done; done
 

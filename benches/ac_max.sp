@@ -3,7 +3,8 @@ VGA frequency response at maximum gain, offset loop closed
 .include fixture.spice
 
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+Vbg vbg 0 1.2
+Xref vbg ibias vdd 0 vga_iref
 Vctl ctl 0 1.0
 Rctl ctl vctrl 10k
 Vsp srcp vcmo dc 0 ac 0.5

@@ -4,7 +4,8 @@ VGA gain against vctrl at 300 kHz, with and without 1 uA drawn from vcmo
 
 .param cmshift=0
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+Vbg vbg 0 1.2
+Xref vbg ibias vdd 0 vga_iref
 Vctl ctl 0 1.0
 Rctl ctl vctrl 10k
 Vsp srcp vcmo dc {cmshift} ac 0.5

@@ -5,7 +5,8 @@ VGA HD3 at 300 mVpp differential output, 1 MHz, at the gain ends
 
 .param cmshift=0
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+Vbg vbg 0 1.2
+Xref vbg ibias vdd 0 vga_iref
 Vctl ctl 0 1.0
 Rctl ctl vctrl 10k
 Vsp srcp vcmo dc {cmshift} ac 0.5 sin(0 1m 1meg)

@@ -6,7 +6,8 @@ VGA loop gains: offset loop at maximum gain, gain servo over vctrl, bias servos
 .include fixture.spice
 
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+Vbg vbg 0 1.2
+Xref vbg ibias vdd 0 vga_iref
 Vctl ctl 0 1.0
 Rctl ctl vctrl 10k
 Rsp vcmo inp 500

@@ -3,7 +3,8 @@ VGA input-referred noise at 1 MHz and maximum gain, source resistors noiseless
 .include fixture.spice
 
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+Vbg vbg 0 1.2
+Xref vbg ibias vdd 0 vga_iref
 Vctl ctl 0 1.0
 Rctl ctl vctrl 10k noisy=0
 Vin srcp vcmo dc 0 ac 1

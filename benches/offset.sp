@@ -3,7 +3,8 @@ VGA residual output offset at maximum gain, loop closed and settled, no signal
 .include fixture.spice
 
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+Vbg vbg 0 1.2
+Xref vbg ibias vdd 0 vga_iref
 Vctl ctl 0 1.0
 Rctl ctl vctrl 10k
 Rsp vcmo inp 500

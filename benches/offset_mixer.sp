@@ -1,13 +1,14 @@
-VGA residual output offset at maximum gain with 10 mV of differential DC offset from the mixer, either sign
+VGA residual output offset at maximum gain against the mixer's differential DC offset, either sign
 .include ../circuits/vga.spice
 .include fixture.spice
 
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+Vbg vbg 0 1.2
+Xref vbg ibias vdd 0 vga_iref
 Vctl ctl 0 1.0
 Rctl ctl vctrl 10k
-Vsp srcp vcmo dc 5m
-Vsn srcn vcmo dc -5m
+Vsp srcp vcmo dc 0
+Esn srcn vcmo srcp vcmo -1
 Rsp srcp inp 500
 Rsn srcn inn 500
 Xvga inp inn outp outn vctrl ibias vcmo vdd 0 vga
@@ -15,27 +16,24 @@ Xload outp outn 0 vga_load
 
 .control
 set num_threads=1
-* the loop's settled state is its operating point: the integrating capacitor is open at DC and vc is held
-* by the OTA alone (startup.sp shows the loop settling in time)
-op
-let vout = v(outp) - v(outn)
-let vcdiff = v(xvga.vc) - v(xvga.vcref)
-let positive_mv = abs(vout) * 1000
-let vc_vcref_pos_mv = vcdiff * 1000
-echo "vos_mixer_pos_mv = $&positive_mv"
-echo "vc_vcref_pos_mv = $&vc_vcref_pos_mv"
-set positive = "$&positive_mv"
+shell rm -f mixer_pos.txt mixer_neg.txt
 
-alter vsp dc = -5m
-alter vsn dc = 5m
-op
-let vout = v(outp) - v(outn)
-let vcdiff = v(xvga.vc) - v(xvga.vcref)
-let negative_mv = abs(vout) * 1000
-let vc_vcref_neg_mv = vcdiff * 1000
-echo "vos_mixer_neg_mv = $&negative_mv"
-echo "vc_vcref_neg_mv = $&vc_vcref_neg_mv"
-let vos_mixer_mv = max(negative_mv, $positive)
-echo "vos_mixer_mv = $&vos_mixer_mv"
+* The loop's settled state is its operating point: the integrating capacitor is open at DC and vc is held
+* by the OTA alone (startup.sp shows the loop settling in time). Each sign is a DC sweep out from zero, so
+* every point starts from the settled loop of the one before; a lone operating point at +10 mV once failed
+* at slow_cold and ngspice's transient fallback left vc at 0 V.
+* The mixer offset is twice vsp: 0 to 30 mV in 5 mV steps.
+dc vsp 0 15m 2.5m
+let mixer_mv = 2000 * v(srcp, vcmo)
+let out_mv = 1000 * (v(outp) - v(outn))
+let vc_vcref_mv = 1000 * (v(xvga.vc) - v(xvga.vcref))
+wrdata mixer_pos.txt mixer_mv out_mv vc_vcref_mv
+destroy all
+
+dc vsp 0 -15m -2.5m
+let mixer_mv = 2000 * v(srcp, vcmo)
+let out_mv = 1000 * (v(outp) - v(outn))
+let vc_vcref_mv = 1000 * (v(xvga.vc) - v(xvga.vcref))
+wrdata mixer_neg.txt mixer_mv out_mv vc_vcref_mv
 .endc
 .end

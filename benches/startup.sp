@@ -3,7 +3,8 @@ VGA start-up: supply and reference ramp from 0 V, vctrl 1.0 V
 .include fixture.spice
 
 Vdd vdd 0 pwl(0 0 10u {vdd})
-Iref vdd ibias pwl(0 0 10u 10u)
+Vbg vbg 0 pwl(0 0 10u 1.2)
+Xref vbg ibias vdd 0 vga_iref
 Vctl ctl 0 pwl(0 0 10u 1.0)
 Rctl ctl vctrl 10k
 Rsp vcmo inp 500

@@ -3,7 +3,8 @@ VGA whole chain in time: 1 MHz tone, vctrl stepped 0.2, 0.6, 1.0 V
 .include fixture.spice
 
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+Vbg vbg 0 1.2
+Xref vbg ibias vdd 0 vga_iref
 Vctl ctl 0 pwl(0 0.2 30u 0.2 31u 0.6 60u 0.6 61u 1.0)
 Rctl ctl vctrl 10k
 Vsp srcp vcmo dc 0 sin(0 0.625m 1meg)

@@ -59,10 +59,12 @@ XOQ1 q1 pd vdd vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.6
 XOQ2 q2 pd q1 vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XOQ3 vbota pd q2 vdd sg13_lv_pmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * weak-inversion stack, 1/96 of the diode
-XNO1 vbota vbota vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNO2 vbota vbota vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNO3 vbota vbota vss vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* three units share the stack current, about 2 nA a unit, a third of gm_ota for the tripled forward gain
+XNO1 vbota vbota vss vss sg13_lv_nmos w=0.2u l=30u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+XNO2 vbota vbota vss vss sg13_lv_nmos w=0.2u l=30u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+XNO3 vbota vbota vss vss sg13_lv_nmos w=0.2u l=30u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+* three units share the stack current, 0.8 to 1.2 nA a unit. With W 1 um, L 8 um units vbota sat at 17 mV at
+* fast_hot, in the linear region, and the OTA's tail unit carried 3.3 times a unit. At W/L 1/150 vbota is 0.22,
+* 0.14 and 0.05 V at slow_cold, tt and fast_hot, and a tail unit carries 1.05, 1.08 and 1.47 times a unit.
 
 * replica load at 1/6 of a stage side
 XRR1 vdd r1 vss rsil w=1u l=760u b=0
@@ -97,8 +99,15 @@ XBZ bz cmb_out vss rsil w=1u l=1400u b=0
 XBR cmb_out vcmo vss rsil w=2u l=140u b=0
 * 500 ohm isolates the load capacitance from the loop
 
-* vcref on the replica output common mode
-XRC vcmi vcref vss rsil w=1u l=10u b=0
-* vcref at the stage output common mode keeps the auxiliary pair saturated and its tails out of triode for either sign of correction
+* vcref, the replica output common mode through a low-pass
+* No DC current may flow here: vcmi is a 32 kohm node, and any level shift through it moves vcmo off the stages'
+* own output common mode, and the gain law with it.
+XRC vcmi vcref vss rhigh w=0.5u l=400u b=0
+* about 1.1 Mohm
+XCR1 vss vcref vss vss sg13_hv_nmos w=20u l=20u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
+XCR2 vss vcref vss vss sg13_hv_nmos w=20u l=20u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
+XCR3 vss vcref vss vss sg13_hv_nmos w=20u l=20u ng=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u
+* about 4.7 pF of thick-oxide gate, 30 kHz, keeps the T/R servo's and the vcmi replica's noise off the auxiliary
+* pairs; a thin-oxide gate here leaked 0.24 uA at fast_hot
 
 .ends vga_bias

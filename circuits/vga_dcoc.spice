@@ -3,7 +3,7 @@
 .subckt vga_dcoc outp outn vc vbota vdd vss
 
 * transconductor
-XOTA outp outn vc mg vbota vdd vss vga_ota
+XOTA outp outn vc vbota vdd vss vga_ota
 
 * integrating capacitor
 * 4800 um2 thick oxide, 19 pF at vc 0.88 V (tt) for a 1.8 kHz corner with A_fwd 2.7

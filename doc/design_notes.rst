@@ -621,6 +621,10 @@ Gain law under mismatch
 vcref change taken out
   The CI run of commit b36d516 (vcref 55 mV above vcmi, RC low-pass on vcref) missed rows that the change had met
   before it: dB-linearity 2.39 to 2.65 dB at every corner, span 39.6 dB at fast_hot, start-up 5.49 ms at
-  slow_cold and model agreement 2.9 to 3.1 dB. The replica's auxiliary gates sit on vcref too, so the shift moves
-  the replica against the signal stages. vga_bias is back to vcref strapped to vcmi; the negative sign of mixer
-  offset at fast_hot and the noise stretch row are open again, and the change was not rerun through CI.
+  slow_cold and model agreement 2.9 to 3.1 dB. The cause is the 1.56 uA level-shift current, which flowed into
+  vcmi, a 32 kohm node. An operating point at tt, vctrl 0.6 V (signoff sim of a one-point deck on the schematic with
+  a constant 10 uA, in checkouts of c2f1ce9 and b36d516) puts vcmo at 0.807 V against 0.764 V, 43 mV higher, while stage 1's output
+  common mode sits 52 mV under vcmo (0.4 mV over it in c2f1ce9). Stages 2 and 3 take their input common mode from
+  stage 1's output and the replica takes vcmo, so their sources sat about 50 mV under the replica's and the whole
+  law moved. vga_bias went back to vcref strapped to vcmi; the third revision below brings the low-pass back with
+  no current into vcmi.

@@ -347,3 +347,49 @@ Cases found while the second revision was built
      - moderate
      - Not fixed. An RC low-pass on vcref is the fix to try.
      - noise bench (stretch row); noise contributions run once outside CI
+
+Fourth round: the third revision
+--------------------------------
+
+The second revision was built, drawn and signed off at the three corners, and then run outside them. Three
+failures came from those runs, and a fresh reader of the revised plan (a V/R bias current, a symmetric offset OTA,
+a filtered vcref, and tail units and common-mode references sized for matching) found cases H1 to H4. H1 to H3
+belong to the matching work and are taken up with it. The figures for the fixes are from ``signoff sim`` on the
+extracted core with the schematic vga_ctrl, vga_dcoc and vga_bias, and the design notes name each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The law's centre and V_X are the bias current times rsil (+3100 ppm/K). With a constant 10 uA the gain
+       bench at tt gave a span of 34.97 dB and a maximum gain of 32.10 dB at 85 C, and 3.73 dB of dB-linearity
+       error at -20 C. The sign-off corners pair rsil wcs with -20 C and bcs with 85 C, which hides it.
+     - serious
+     - ibias is a V/R current, a bandgap voltage across rsil on the same die, and every bench makes it so. The
+       requirement and the sensitivity to a constant current are in the datasheet.
+     - gain bench at tt with ``--at temp=-20,85``; make crossings (tt_cold, tt_hot and the process crossings)
+   * - F2
+     - -10 mV of mixer offset left 54.0 mV at the output at fast_hot, because the five-transistor OTA's output
+       can't fall below its tail node, 0.14 V under vcref there.
+     - serious (row of our own)
+     - A symmetric OTA whose output swings to about 0.1 V from either rail, with an improved-Wilson NMOS
+       mirror, since a simple mirror's diode sits in the linear region at nA currents.
+     - offset_mixer (either sign, and the range of each sign) and ac_mixer (hp_corner_mixer) at every corner
+   * - F3
+     - The noise stretch row read 18.9 to 27.3 nV/rtHz, since vcref carried the T/R servo's and the vcmi
+       replica's noise into every auxiliary pair (B6).
+     - moderate
+     - vcref comes from vcmi through 1.1 Mohm of rhigh and 4.7 pF of thick-oxide gate, with no current into vcmi.
+     - noise bench (stretch row); noise contributions at tt in the design notes
+   * - H4
+     - At slow_cold vcref is about 0.68 V, so an OTA output limit of 0.15 V under vdd caps vc at vcref + 0.25 V,
+       not + 0.3 V. It still covers the 0.19 V that 10 mV of mixer offset needs.
+     - minor
+     - None needed; the plan says +0.25 V.
+     - offset_mixer printing vc - vcref for either sign and the largest offset of each sign that is cancelled

@@ -27,6 +27,10 @@ LOOP_FIGURES = [
     ("model.range_vga_mv", "DC input offset that the closed loop holds within 20 mV at the output, maximum gain",
      "mV", min, "whole VGA, extracted core"),
     ("model.range_mv", "The same on the fitted model", "mV", min, "model"),
+    ("offset_mixer.mixer_range_pos_mv", "Largest positive mixer offset, in 5 mV steps to 30 mV, that leaves at most "
+     "20 mV at the output, maximum gain", "mV", min, "whole VGA, extracted core"),
+    ("offset_mixer.mixer_range_neg_mv", "The same for a negative mixer offset (its magnitude)", "mV", min,
+     "whole VGA, extracted core"),
     ("model.fhp_khz", "High-pass corner of the fitted model at maximum gain", "kHz", max, "model"),
     ("model.bw_mhz", "Upper -3 dB frequency of the fitted model at maximum gain", "MHz", min, "model"),
 ]

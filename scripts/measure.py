@@ -111,6 +111,46 @@ def tone_db(time, signal, fundamental, reference):
     return 20 * math.log10(harmonics(time, signal, fundamental)[0] / reference)
 
 
+# offset loop
+
+def offset_range(mixer_mv, out_mv, limit_mv):
+    """The largest mixer offset, by magnitude, up to which every point of a one-sided sweep from zero leaves at most
+    limit_mv at the output. Zero when the sweep's first point already misses."""
+    mixer_mv, out_mv = np.asarray(mixer_mv, float), np.asarray(out_mv, float)
+    order = np.argsort(np.abs(mixer_mv))
+    mixer_mv, out_mv = mixer_mv[order], out_mv[order]
+    if len(mixer_mv) < 2 or abs(mixer_mv[0]) > 1e-9:
+        raise MeasureError("a mixer-offset sweep starts at 0 mV and has two or more points")
+    if np.any(np.diff(np.abs(mixer_mv)) <= 0):
+        raise MeasureError("mixer offsets repeat")
+    if np.any(mixer_mv > 1e-9) and np.any(mixer_mv < -1e-9):
+        raise MeasureError("a mixer-offset sweep holds one sign only")
+    reached = 0.0
+    for mixer, out in zip(mixer_mv, out_mv):
+        if abs(out) > limit_mv:
+            break
+        reached = abs(float(mixer))
+    return reached
+
+
+def bench_mixer(positive, negative, at_mv=10.0, limit_mv=20.0):
+    """Residual output offset and vc - vcref at +-at_mv of mixer offset, and the range of either sign that leaves at
+    most limit_mv, from the two sweeps (mixer_mv, out_mv, vc_vcref_mv) of the offset_mixer bench."""
+    found = {}
+    for label, path, sign in (("pos", positive, 1.0), ("neg", negative, -1.0)):
+        _, (mixer_mv, out_mv, vc_vcref_mv) = read_table(path, 3)
+        if np.any(sign * mixer_mv < -1e-9):
+            raise MeasureError(f"{path.name}: the {label} sweep holds a mixer offset of the other sign")
+        point = np.flatnonzero(np.isclose(mixer_mv, sign * at_mv, atol=1e-6))
+        if len(point) != 1:
+            raise MeasureError(f"{path.name}: no single point at {sign * at_mv:g} mV of mixer offset")
+        found[f"vos_mixer_{label}_mv"] = abs(float(out_mv[point[0]]))
+        found[f"vc_vcref_{label}_mv"] = float(vc_vcref_mv[point[0]])
+        found[f"mixer_range_{label}_mv"] = offset_range(mixer_mv, out_mv, limit_mv)
+    found["vos_mixer_mv"] = max(found["vos_mixer_pos_mv"], found["vos_mixer_neg_mv"])
+    return found
+
+
 # stability
 
 def double_injection(v_out, v_in, i_probe):
@@ -265,9 +305,15 @@ def windows(text):
     return pairs
 
 
+def pair(run_folder, names):
+    if len(names) != 2:
+        raise MeasureError(f"two tables, the positive and the negative sweep, not {len(names)}")
+    return run_folder / names[0], run_folder / names[1]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["gain", "ac", "hd3", "settle", "loop", "tran"])
+    parser.add_argument("bench", choices=["gain", "ac", "hd3", "settle", "loop", "tran", "mixer"])
     parser.add_argument("table", nargs="*", default=[""], help="tables in the run folder (hd3: the common stem)")
     parser.add_argument("--frequency", type=float, default=1e6)
     parser.add_argument("--ends", default="0.2,1.0", help="hd3: the vctrl of the gain ends, or 'none' for points between them")
@@ -286,6 +332,7 @@ def main(argv=None):
             "settle": lambda: bench_settle(path, args.bound),
             "loop": lambda: bench_loop(run_folder),
             "tran": lambda: bench_tran(path, args.frequency, windows(args.windows), args.reference),
+            "mixer": lambda: bench_mixer(*pair(run_folder, args.table)),
         }[args.bench]()
     except MeasureError as error:
         print(f"measure error: {error}", file=sys.stderr)

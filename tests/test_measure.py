@@ -296,3 +296,64 @@ def test_windows_that_are_garbled_fail():
 def test_main_without_a_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert measure.main(["gain", "gain.txt"]) == 1
+
+
+# offset loop
+
+def write_mixer(path, mixer_mv, out_mv):
+    mixer_mv = np.asarray(mixer_mv, float)
+    return write_pairs(path, mixer_mv / 2000, mixer_mv, np.asarray(out_mv, float), 14.3 * mixer_mv)
+
+
+def test_mixer_sweeps_give_the_residual_at_10_mv_and_the_range_of_each_sign(tmp_path):
+    steps = np.arange(0, 35, 5.0)
+    write_mixer(tmp_path / "pos.txt", steps, [0.1, 1.0, 2.0, 4.0, 6.0, 21.0, 300.0])
+    write_mixer(tmp_path / "neg.txt", -steps, [0.1, -0.5, -0.8, -1.0, -19.0, -150.0, -300.0])
+    found = measure.bench_mixer(tmp_path / "pos.txt", tmp_path / "neg.txt")
+    assert found["vos_mixer_pos_mv"] == pytest.approx(2.0)
+    assert found["vos_mixer_neg_mv"] == pytest.approx(0.8)
+    assert found["vos_mixer_mv"] == pytest.approx(2.0)
+    assert found["vc_vcref_pos_mv"] == pytest.approx(143.0)
+    assert found["vc_vcref_neg_mv"] == pytest.approx(-143.0)
+    assert found["mixer_range_pos_mv"] == 20.0
+    assert found["mixer_range_neg_mv"] == 20.0
+
+
+def test_mixer_worst_sign_is_taken_in_either_order(tmp_path):
+    steps = np.arange(0, 35, 5.0)
+    small, large = [0.0, 1.0, 3.0, 5, 7, 9, 11], [0.0, -2.0, -12.0, -25.0, -30, -40, -50]
+    write_mixer(tmp_path / "pos.txt", steps, small)
+    write_mixer(tmp_path / "neg.txt", -steps, large)
+    one = measure.bench_mixer(tmp_path / "pos.txt", tmp_path / "neg.txt")
+    write_mixer(tmp_path / "pos.txt", steps, np.abs(large))
+    write_mixer(tmp_path / "neg.txt", -steps, -np.asarray(small))
+    other = measure.bench_mixer(tmp_path / "pos.txt", tmp_path / "neg.txt")
+    assert one["vos_mixer_mv"] == other["vos_mixer_mv"] == pytest.approx(12.0)
+    assert one["mixer_range_pos_mv"] == other["mixer_range_neg_mv"] == 30.0
+    assert one["mixer_range_neg_mv"] == other["mixer_range_pos_mv"] == 10.0
+
+
+def test_mixer_range_stops_at_the_first_miss_even_if_a_later_point_recovers():
+    assert measure.offset_range([0, 5, 10, 15, 20], [1, 25, 3, 3, 3], 20.0) == 0.0
+    assert measure.offset_range([0, -5, -10], [30, 1, 1], 20.0) == 0.0
+    assert measure.offset_range([-10, 0, -5], [2, 1, 1], 20.0) == 10.0
+
+
+def test_mixer_sweeps_of_the_wrong_sign_or_garbled_fail(tmp_path):
+    steps = np.arange(0, 35, 5.0)
+    write_mixer(tmp_path / "pos.txt", steps, np.ones(7))
+    write_mixer(tmp_path / "neg.txt", -steps, np.ones(7))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_mixer(tmp_path / "neg.txt", tmp_path / "pos.txt")
+    write_mixer(tmp_path / "short.txt", [0.0, 5.0], [0.0, 1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_mixer(tmp_path / "short.txt", tmp_path / "neg.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_mixer(CASES / "garbled_gain.txt", tmp_path / "neg.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_mixer(tmp_path / "missing.txt", tmp_path / "neg.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.offset_range([5, 10], [1, 1], 20.0)
+    with pytest.raises(measure.MeasureError):
+        measure.offset_range([0, 5, -5], [1, 1, 1], 20.0)
+

@@ -1,10 +1,12 @@
 * vga_bias with its loads: unit mirrors, replica and buffer figures
 .include ../../circuits/vga_bias.spice
+.include ../fixture.spice
 .option method=gear reltol=1e-4
 
 * supplies and reference
 VDD vdd 0 {vdd}
-IREF vdd ibias 10u
+VBG vbg 0 1.2
+XREF vbg ibias vdd 0 vga_iref
 
 * loops closed at this level
 XB ibias vbn vbna vbgen vbota vcref vcmo vcmi trs trs cmb cmb vdd 0 vga_bias

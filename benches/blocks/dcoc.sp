@@ -1,28 +1,30 @@
 Offset loop block bench: OTA offset, gm, gain and output range, vcref, integrator C-V and leakage, start-up
 .param vdd=1.2
 .include ../../circuits/vga_bias.spice
+.include ../fixture.spice
 .include ../../circuits/vga_dcoc.spice
 .include ../../circuits/vga_ota.spice
 .option method=gear reltol=1e-4
 
 * supplies and reference
 VDD vdd 0 {vdd}
-IREF vdd ibias 10u
+VBG vbg 0 1.2
+XREF vbg ibias vdd 0 vga_iref
 
 * bias, loops closed at this level, gives vbota, vcref and vcmo
 XB ibias vbn vbna vbgen vbota vcref vcmo vcmi trs trs cmb cmb vdd 0 vga_bias
 
 * unity-gain follower for the input offset
-XFOL vcmo vfol vfol mgfol vbota vdd 0 vga_ota
+XFOL vcmo vfol vfol vbota vdd 0 vga_ota
 
 * transconductance and output conductance, out held at vcref
 VIN vgp vcmo dc 0 ac 0
-XGM vgp vcmo vgo mggm vbota vdd 0 vga_ota
+XGM vgp vcmo vgo vbota vdd 0 vga_ota
 EHOLD vhold 0 vcref 0 1
 VOUT vgo vhold dc 0 ac 0
 
 * output range: a bench loop sets the input that nulls the output current at each held output voltage
-XRNG vrp vcmo vro mgr vbota vdd 0 vga_ota
+XRNG vrp vcmo vro vbota vdd 0 vga_ota
 VRO vro vrh 0
 VRH vrh 0 0.95
 HRNG vrp vcmo VRO 1e9
@@ -46,7 +48,7 @@ echo "vcmo = $&v(vcmo)"
 let vbal = v(vdd) - v(vcref)
 echo "vdd_minus_vcref = $&vbal"
 echo "follower_vos_mv = $&follower_vos_mv"
-let itail = 1e9*@n.xgm.xmt.nsg13_lv_nmos[ids]
+let itail = 1e9*(@n.xgm.xmt1.nsg13_lv_nmos[ids] + @n.xgm.xmt2.nsg13_lv_nmos[ids])
 echo "ota_tail_na = $&itail"
 set vref = $&vcref0
 let vddv = v(vdd)
@@ -74,14 +76,14 @@ echo "gout_ns = $&gout_ns"
 echo "ota_gain_db = $&ota_gain_db"
 alter VOUT ac = 0
 
-* output range, where the nulling input moves 3 mV from its value at vcref
-dc VRH 0.2 $vdd_s 0.005
+* output range, the held outputs at which the nulling input stays within 3 mV of its value at vcref
+* (the symmetric OTA holds its current down to the sweep's start at tt, so no crossing is measured there)
+dc VRH 0 $vdd_s 0.005
 let vos = v(vrp) - v(vcmo)
-let vosr = vos - vos[0]
 meas dc vos_ref find vos at=$vref
-let dvos = abs(vos - vos_ref)
-meas dc ota_out_low when dvos=0.003 fall=1
-meas dc ota_out_high when dvos=0.003 rise=last
+let held = abs(vos - vos_ref) le 0.003
+let ota_out_low = vecmin(v(vro) * held + 10 * (1 - held))
+let ota_out_high = vecmax(v(vro) * held - 10 * (1 - held))
 let ota_room_up = ota_out_high - $vref
 let ota_room_down = $vref - ota_out_low
 echo "ota_out_low = $&ota_out_low"

@@ -1,10 +1,12 @@
 vga_law Taylor currents N and D against vctrl
 .include ../../circuits/vga_law.spice
+.include ../fixture.spice
 .param vmid={vdd-0.40}
 
 * supplies and bench stand-ins
 vdd vdd 0 {vdd}
-ibg vdd vbgen 10u
+vbg vbg 0 1.2
+xref vbg vbgen vdd 0 vga_iref
 XGEN vbgen vbgen 0 0 sg13_lv_nmos w=16u l=8u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 vsrc vs 0 dc 0.6 pulse(0.6 0.62 20u 1u 1u 200u 400u)
 rsrc vs vctrl 10k

@@ -5,6 +5,7 @@ vga_servo block bench: DC gain, output range, offset, supply current and loop ma
 * full=0 stops after the operating point, for the offset over mismatch samples
 .param full=1
 .include ../../circuits/vga_servo.spice
+.include ../fixture.spice
 .option method=gear reltol=1e-4
 
 * supplies, the amplifier on its own
@@ -12,8 +13,9 @@ VDD vdd 0 {vdd}
 VDDA vdda 0 {vdd}
 VFULL full 0 {full}
 
-* vbgen stand-in: 10 uA into the generator diode
-IBG vdd vbgen 10u
+* vbgen stand-in: the V/R reference current into the generator diode
+VBG vbg 0 1.2
+XREF vbg vbgen vdd 0 vga_iref
 XGEN vbgen vbgen 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * inputs at the common mode, inn1 and inp2 fed back from out as from the replica outputs

@@ -1,12 +1,14 @@
 * chain of three vga_stage with vga_bias, vg and vc forced
 .include ../../circuits/vga_core.spice
 .include ../../circuits/vga_bias.spice
+.include ../fixture.spice
 .option method=gear reltol=1e-4
 .param vgv=0 vin=10m
 
 * supplies and reference
 VDD vdd 0 {vdd}
-IREF vdd ibias 10u
+VBG vbg 0 1.2
+XREF vbg ibias vdd 0 vga_iref
 
 * bias, loops closed at this level
 XB ibias vbn vbna vbgen vbota vcref vcmo vcmi trs trs cmb cmb vdd 0 vga_bias

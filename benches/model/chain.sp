@@ -2,7 +2,8 @@ Model bench: the three stages with vg forced and the offset loop open
 .include model_cells.spice
 
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+Vbg vbg 0 1.2
+Xref vbg ibias vdd 0 vga_iref
 Xbias ibias vbn vbna vbgen vbota vcref vcmo vcmi trs trs cmb cmb vdd 0 vga_bias
 Xcore inp inn outp outn vg vc vcref vbn vbna vdd 0 vga_core
 Xload outp outn 0 vga_load

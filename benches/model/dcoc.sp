@@ -2,7 +2,8 @@ Model bench: the offset loop's transconductance and integrating capacitor at vcr
 .include model_cells.spice
 
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+Vbg vbg 0 1.2
+Xref vbg ibias vdd 0 vga_iref
 Xbias ibias vbn vbna vbgen vbota vcref vcmo vcmi trs trs cmb cmb vdd 0 vga_bias
 
 * outputs of the chain at the common mode, vc held at vcref through a probe

@@ -2,7 +2,8 @@ Model bench: the servoed replica stage of vga_ctrl against vctrl
 .include model_cells.spice
 
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+Vbg vbg 0 1.2
+Xref vbg ibias vdd 0 vga_iref
 Vctl ctl 0 0.6
 Rctl ctl vctrl 10k
 Xctrl vctrl vg vg vi vi vcmo vbn vbna vcref vbgen vdd 0 vga_ctrl

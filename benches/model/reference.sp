@@ -2,7 +2,8 @@ Model bench: the whole VGA's gain against vctrl at 300 kHz and its offset range 
 .include model_cells.spice
 
 Vdd vdd 0 {vdd}
-Iref vdd ibias 10u
+Vbg vbg 0 1.2
+Xref vbg ibias vdd 0 vga_iref
 Vctl ctl 0 1.0
 Rctl ctl vctrl 10k
 Vsn srcn vcmo dc 0 ac 0.5 180
