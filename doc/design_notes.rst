@@ -3,8 +3,105 @@ Design notes
 
 Each design failure met while the VGA was built, with its cause and the fix. Figures are from ngspice runs of the
 schematic through ``signoff sim``, either of the sign-off benches or of the block benches in ``benches/blocks``
-(``signoff sim benches/blocks/blocks.toml BENCH``), at the corner named. The second revision (gain servo on a
-replica stage) comes first; the first cut's notes follow it.
+(``signoff sim benches/blocks/blocks.toml BENCH``), at the corner named. The third revision (V/R bias current,
+symmetric offset OTA, filtered vcref) comes first, then the second revision (gain servo on a replica stage), and
+the first cut's notes follow them. In the third revision's notes the sign-off benches ran on the extracted core
+with the schematic vga_ctrl, vga_dcoc and vga_bias, and the block benches on the schematic.
+
+Third revision: bias current and offset loop
+--------------------------------------------
+
+V/R bias current
+  The law's centre and V_X are the bias current times rsil, so with a constant 10 uA they follow rsil's
+  +3100 ppm/K. At tt the gain bench gave a span of 34.97 dB and a maximum gain of 32.10 dB at 85 C, and 3.73 dB of
+  dB-linearity error at -20 C (c2f1ce9, ``--at temp=-20,85``). The sign-off corners hid it, because they pair rsil
+  wcs with -20 C and bcs with 85 C. The chip's reference generator puts its bandgap voltage across rsil on the same
+  die, and every bench now makes ibias that way (vga_iref in benches/fixture.spice, 1.2 V across an rsil of
+  w 1 um, l 17,490 um, copied into ibias by a current-controlled source). It gives 10.00, 10.26 and 9.84 uA at tt,
+  slow_cold and fast_hot, 11.69 and 8.47 uA at tt, -20 C and 85 C, and 7.43 to 13.60 uA at the process crossings.
+  With it the gain bench at tt gives a span of 41.55 and 41.28 dB, a maximum gain of 40.36 and 39.74 dB and
+  0.29 and 0.18 dB of dB-linearity error at -20 and 85 C (signoff sim at commit ac665c2).
+
+Symmetric OTA
+  The five-transistor OTA's output could not fall below its tail node, 0.14 V under vcref at fast_hot, so -10 mV
+  of mixer offset left 54 mV at the output there. vga_ota is now a symmetric OTA: the NMOS pair, a PMOS mirror
+  from each drain and an NMOS mirror to the output. The first cut's NMOS mirror (W 0.5 um, L 8 um) sat at a Vgs of
+  22 mV at fast_hot, in the linear region, so its copy carried 2.7 times its current and the follower offset was
+  -47 mV (dcoc block bench). At W/L 1/150 (W 0.4 um, L 60 um) the copy still carried 15% more at tt and 24% more at
+  fast_hot. A single-device run shows why: in weak inversion this NMOS has an Early voltage near 3.7 V even at
+  L 60 um (0.64 to 0.76 nA from Vds 0.15 to 1.0 V at tt, Vgs 0.124 V), and the diode sits at its Vgs while the
+  copy sits at vc. The mirror is now an improved Wilson, in which XN4 holds the input device at the diode's Vds.
+  The follower offset at vcmo is -0.20, -0.12 and -2.03 mV at tt, slow_cold and fast_hot (dcoc block bench), and
+  the output holds its current from the bottom of the block bench's sweep (0 V) at tt and slow_cold and from
+  0.13 V at fast_hot up to 0.10 to 0.12 V under vdd.
+
+OTA bias and start-up
+  With the symmetric OTA the start-up bench settled in 5.05, 5.50 and 2.36 ms at tt, slow_cold and fast_hot,
+  against 3.68, 4.04 and 1.59 ms with the old OTA. vc at tt in both (start-up deck with vc and vcref saved, run in
+  this tree and in c2f1ce9) shows the cause. The old OTA's output was pulled up with its tail node to 0.33 V within
+  50 us of power-up and slewed only the last 0.43 V, while the symmetric OTA starts vc at 0 V and slews all 0.77 V
+  at 0.24 V/ms. Its tail current also moved 0.97, 1.36 and 4.05 nA over slow_cold, tt and fast_hot, because the
+  vbota diode units (W 1 um, L 8 um) sat at 17 mV at fast_hot and 82 mV at tt, in or near the linear region, so
+  the saturated tail unit carried up to 3.3 times a diode unit. Start-up under 5 ms needs about 1.2, 1.5 and
+  2.1 nA at slow_cold, tt and fast_hot (the settling times scaled by the tail current), and a high-pass corner
+  under 3 kHz at most about 2.3 nA at slow_cold. The vbota units are now W 0.2 um, L 30 um (vbota 0.22, 0.14 and
+  0.05 V) and the tail is two units against the diode's three. The tail carries 1.68, 2.17 and 3.62 nA, start-up
+  takes 3.37, 3.35 and 2.80 ms, and the high-pass corner is 2.18, 1.97 and 2.06 kHz at slow_cold, tt and
+  fast_hot (3.11 and 3.49 ms, 2.57 and 1.48 kHz at tt, -20 C and 85 C). The offset loop's phase margin is 90
+  degrees at the three corners (loop bench).
+
+Operating points with mixer offset
+  At slow_cold an operating point with +10 mV of mixer offset failed gmin and source stepping, and ngspice's
+  transient fallback left vc at 3 mV, 0.68 V under vcref, with 306 mV at the output: a 10 us transient cannot move
+  the integrator. The offset_mixer bench now sweeps each sign out from zero (0 to 30 mV in 5 mV steps), so each
+  point starts from the settled loop of the one before, and prints the residual and vc - vcref at 10 mV of either
+  sign and the largest offset of each sign that leaves at most 20 mV. The ac_mixer bench (-10 mV) failed the same
+  way at slow_cold. It now starts its operating point from a nodeset on vc 0.545 V under vdd and writes no
+  response unless that point agrees with a sweep out from zero within 2 mV of vc.
+
+.. list-table:: Mixer offset at maximum gain (signoff sim at commit ac665c2)
+   :header-rows: 1
+
+   * - Corner
+     - Residual at +10 / -10 mV
+     - vc - vcref at +10 / -10 mV
+     - Cancelled range
+     - High-pass corner at -10 mV
+   * - tt
+     - 1.60 / 0.71 mV
+     - +144 / -146 mV
+     - -20 to +20 mV
+     - 2.21 kHz
+   * - slow_cold
+     - 1.06 / 0.51 mV
+     - +142 / -144 mV
+     - -20 to +20 mV
+     - 3.71 kHz
+   * - fast_hot
+     - 4.97 / 2.66 mV
+     - +155 / -158 mV
+     - -20 to +20 mV
+     - 2.10 kHz
+   * - tt, -20 C / 85 C
+     - 1.32 / 0.60, 2.53 / 1.22 mV
+     - +145 / -147, +150 / -154 mV
+     - -20 to +20 mV
+     - 2.82 / 1.67 kHz
+
+Offset budget
+  The loop holds the output at minus the OTA's input offset, so the OTA's offset reaches the output whole. Its
+  systematic part is -0.20, -0.12 and -2.03 mV at tt, slow_cold and fast_hot (follower at vcmo, dcoc block bench),
+  the last from the Wilson's input device at 0.08 V of Vds, about 2.6 UT at 85 C. Its random part is 3.57 mV sigma
+  in 30 samples at tt (-5.5 to +6.8 mV), against about 3.2 mV from the device areas: 2.3 mV from the pair,
+  1.4 mV from each PMOS mirror and 1.2 mV from the Wilson's input devices. The offset bench's worst sample is
+  9.68 mV against the 20 mV row (30 samples at tt), and 6.0 mV with the five-transistor OTA, in other draws.
+
+vcref low-pass
+  vcref comes from vcmi through 1.1 Mohm of rhigh with 4.7 pF of thick-oxide gate, and nothing else loads vcmi.
+  The noise bench gives 5.95, 5.55 and 6.20 nV/rtHz at tt, slow_cold and fast_hot, so the stretch row is met. The
+  contributions at tt, 1 MHz (the noise deck with a summary point, schematic, run once outside CI, 5.95 nV/rtHz) are
+  stage 1 with 94% of the output noise power (its input pair 60%, its loads 9%, the four top MDs 14%, RA 3%),
+  stage 2 with 4% and vga_bias with about 1.5%, of which the T/R servo and the vcref resistor give about 1%.
 
 Second revision: control law
 ----------------------------

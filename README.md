@@ -12,9 +12,10 @@ replica and of the three signal stages until the replica's output equals N R_B. 
 (R_B / R_A) (N / D), a ratio of currents and of one resistor type, whatever the thresholds, the temperature and the
 pair's transconductance do. Each stage's degeneration is an rsil RD in parallel with MOS segments in series with
 their own resistors, on a gate ladder above vg, so that at low and middle gains the signal current flows mostly
-through resistors rather than through a weakly inverted MOS. A low-gm OTA integrating onto a thick-oxide MOS capacitor drives an auxiliary pair in each stage
-and holds the output offset near zero, with range for 10 mV of mixer offset. The bias current (10 uA) comes from
-the bench.
+through resistors rather than through a weakly inverted MOS. A low-gm symmetric OTA integrating onto a
+thick-oxide MOS capacitor drives an auxiliary pair in each stage and holds the output offset near zero, with range
+for 20 mV of mixer offset of either sign. The bias current is a V/R current, 10 uA at tt and 27 C, which the chip's
+reference generator makes from its bandgap voltage across rsil on the same die (see Bias current below).
 
 ```
                    +---------------------------- vga_core ----------------------------+
@@ -24,8 +25,9 @@ the bench.
                         | vg           | vc, vcref   |                             |
  vctrl -[10k]-> vga_ctrl: vga_law (V-I, N and D) -> strings R_A, R_B -> replica vga_stage
                           <- vga_servo (differential-difference amplifier) drives vg
-                        vga_dcoc (OTA 2.5 nA, 19 pF thick-oxide MOS capacitor) <---+
- ibias (10 uA) -> vga_bias -> vbn (T/R tails), vbna, vbgen, vbota, vcmi = vcref -> vcmo buffer
+                        vga_dcoc (symmetric OTA 2 nA, 19 pF thick-oxide MOS C) <---+
+ ibias (V/R, 10 uA) -> vga_bias -> vbn (T/R tails), vbna, vbgen, vbota, vcmi -> vcmo buffer
+                                   vcmi -> 1.1 Mohm, 4.7 pF low-pass -> vcref
 ```
 
 ## Results
@@ -107,16 +109,27 @@ Departures from the plan:
 | Law from -0.5 to 40.5 dB | R_B / R_A of 2.2 a stage, about -1.4 to 40 dB at tt | the chain's ceiling at fast_hot is about 40 dB, because the pair's Vds equals its Vgs (design review, case B3) |
 | Segments turn on by their W R products on one gate | segments on a gate ladder above vg, one step (about 2.5 n UT) apart, bare MD on vg | in weak inversion every segment's conductance scales with its W/L at any gate voltage (case B2) |
 | Strings centred on vcmi | both strings centred on the pin vcmo | the replica then sees the mixer's own common mode, as stage 1 does, and the vcmo buffer takes the strings' source-sink mismatch |
-| vcref from a replica OTA | vcref strapped to vcmi, the stages' output common mode | the OTA's balance point sat 0.33 V above the auxiliary pair's range at fast_hot, so one polarity of mixer offset was never cancelled (case B4) |
-| Auxiliary tails 16 to 24 uA with the degeneration raised | 24 uA, 16 kohm, OTA at 2.5 nA | 11 uA of correction within about 0.18 V of vc; the OTA's lower gm keeps the high-pass corner |
+| vcref from a replica OTA | vcref from vcmi, the stages' output common mode, through an RC low-pass that draws no current | the OTA's balance point sat 0.33 V above the auxiliary pair's range at fast_hot, so one polarity of mixer offset was never cancelled (case B4); the low-pass keeps the bias servos' noise off the auxiliary pairs (case F3) |
+| Auxiliary tails 16 to 24 uA with the degeneration raised | 24 uA, 16 kohm | 11 uA of correction within about 0.18 V of vc |
+| Five-transistor OTA at 2.5 nA | symmetric OTA with an improved-Wilson NMOS mirror, 1.7 to 3.6 nA | the five-transistor OTA's output stopped 0.14 V under vcref at fast_hot (case F2); a simple NMOS mirror's diode sits in the linear region at nA currents |
+| Bias current from an ideal source | a V/R current in every bench | with a constant current the law's scale follows rsil's temperature coefficient (case F1) |
 | Reference diode W 4 um, L 2 um | W 16 um, L 8 um | its mismatch against the law's copy set a 2.4 dB sigma on the span |
 | 20 pF at 4,300 um2 | 4,800 um2, 19 pF | the thick-oxide gate reaches 68 to 93% of its oxide capacitance at vcref |
 | one RD and MD per stage | four vga_degen quarters per stage | one quarter is the layout's matching unit |
 
-The scale of x is the bench current times rsil. The sign-off corners pair rsil wcs with -20 C and rsil bcs with 85 C,
-so that product moves only -2.5% to +2.4% there, but at the crossings that pair rsil against temperature it moves
--26% to +35% and the law's span with it (law block bench on the schematic, `make blocks`, and the crossing runs in
-the design notes). A reference made of resistor ratios is the fix we see (case B1).
+## Bias current
+
+The law's centre and V_X are the bias current times rsil, so the IP needs a V/R bias current: the chip's reference
+generator must put its bandgap voltage across an rsil resistor on the same die and feed that current into ibias,
+10 uA at tt and 27 C. The law's scale is then a bandgap voltage times a ratio of rsil resistors. Every bench makes
+ibias this way (vga_iref in benches/fixture.spice, 1.2 V across rsil), which gives 9.84 to 10.26 uA at the sign-off
+corners, 8.47 and 11.69 uA at tt, 85 C and -20 C, and 7.43 to 13.60 uA at the process crossings.
+
+With a constant 10 uA the law moves with rsil's +3100 ppm/K. At tt the span is then 34.97 dB and the maximum gain
+32.10 dB at 85 C, with 3.73 dB of dB-linearity error at -20 C (gain bench, extracted core, commit c2f1ce9), and at
+the process crossings the span falls to 29.2 to 34.0 dB where rsil is high and hot, with 7.5 dB of dB-linearity
+error at ss, -20 C, 1.08 V, passives bcs (`make crossings` on the second revision). The sign-off corners pair rsil
+wcs with -20 C and bcs with 85 C, so they do not show this.
 
 ## Changes from the original
 
@@ -145,7 +158,7 @@ targets, none of them part of CI:
 | `make blocks` | the block benches (chain ceiling and floor against forced vg, HD3 against forced vg, the law, the servo) at tt, slow_cold and fast_hot |
 | `make law` | the equation-level sweep of the N / D law (scripts/law_sweep.py) |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and the sg13_hv_nmos gate capacitance at the three corners |
-| `make crossings` | the gain, hd3 and offset benches once at the crossings of the specification's ranges |
+| `make crossings` | the gain, offset, offset_mixer, hd3 and hd3_mid benches once at the crossings of the specification's ranges and at the temperature ends at typical process, JOBS at a time |
 | `make layout` | the core's GDS (layout/vga_core.py) and its extracted netlist (scripts/extract_core.py); `make` and `make test` run it when the script changes |
 | `make gds` | the core's GDS alone (what the layout fault rebuilds) |
 | `make layout-png` | the layout picture in doc/ |
