@@ -88,6 +88,15 @@ Operating points with mixer offset
      - -20 to +20 mV
      - 2.82 / 1.67 kHz
 
+Servo operating point at slow_cold (open)
+  Since the OTA's bias changed, the loop bench at slow_cold reaches the servo's operating point at vctrl 0.7 V
+  only through ngspice's transient fallback (the point's op and one of its AC analyses), which signoff notes in
+  its report. The servo's margin there reads 72.9 degrees. With ``optran 1 1 1 10u 3m 0``, so that the fallback
+  runs long enough for the offset loop to settle, it reads 73.2 degrees, and with the earlier vbota units, where
+  the point converged, 72.4 degrees. The stability row's smallest margin at slow_cold is 65.3 degrees at 0.35 V.
+  A nodeset on vc near vcref gave more fallbacks, and itl1=500 the same two (signoff sim, slow_cold). The point
+  stays on the pending list.
+
 Offset budget
   The loop holds the output at minus the OTA's input offset, so the OTA's offset reaches the output whole. Its
   systematic part is -0.20, -0.12 and -2.03 mV at tt, slow_cold and fast_hot (follower at vcmo, dcoc block bench),
@@ -555,6 +564,104 @@ Include of the OTA
 
 Crossings
 ---------
+
+Third revision
+  ``make crossings`` at commit ac665c2 (V/R bias current, symmetric OTA, filtered vcref; extracted core with the
+  schematic vga_ctrl, vga_dcoc and vga_bias, no mismatch) ran the gain, offset, offset_mixer, hd3 and hd3_mid
+  benches at the four process crossings, the input common mode 30 mV either side of vcmo and the temperature ends
+  at typical process. The figures are the worst over each bench's points. The offset benches take no common-mode
+  shift, so their tt_cm runs repeat tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Span (dB)
+     - Maximum (dB)
+     - dB-linearity error (dB)
+     - HD3 min / max / mid gain (dBc)
+     - Smallest pair / tail Vds (V)
+     - Offset (mV)
+     - Residual at 10 mV of mixer offset (mV) / range cancelled (mV)
+   * - ss, 85 C, 1.08 V, rsil wcs
+     - 41.53
+     - 39.78
+     - 0.23
+     - -50.4 / -50.8 / -42.5
+     - 0.165 / 0.245
+     - 1.22
+     - 1.68 / +-20
+   * - ff, 85 C, 1.08 V
+     - 40.98
+     - 39.61
+     - 0.25
+     - -48.9 / -50.4 / -50.1
+     - 0.091 / 0.298
+     - 3.48
+     - 4.70 / -20 to +15
+   * - ss, -20 C, 1.08 V, passives bcs
+     - 41.93
+     - 41.00
+     - 0.30
+     - -51.7 / -47.7 / -39.4
+     - 0.265 / 0.266
+     - 0.64
+     - 0.94 / +-20
+   * - ff, 85 C, 1.32 V, passives wcs
+     - 41.07
+     - 39.33
+     - 0.23
+     - -56.9 / -53.4 / -46.1
+     - 0.099 / 0.472
+     - 4.30
+     - 5.50 / +-20
+   * - tt, input common mode vcmo - 30 mV
+     - 41.50
+     - 40.30
+     - 0.86
+     - -51.6 / -52.8 / not measured
+     - 0.188 / 0.364
+     - as tt
+     - as tt
+   * - tt, input common mode vcmo + 30 mV
+     - 41.21
+     - 39.69
+     - 0.73
+     - -50.9 / -51.5 / not measured
+     - 0.182 / 0.362
+     - as tt
+     - as tt
+   * - tt, -20 C
+     - 41.55
+     - 40.36
+     - 0.29
+     - -53.6 / -49.9 / -40.0
+     - 0.221 / 0.379
+     - 0.93
+     - 1.32 / +-20
+   * - tt, 85 C
+     - 41.28
+     - 39.74
+     - 0.18
+     - -48.2 / -53.8 / -43.9
+     - 0.139 / 0.349
+     - 1.81
+     - 2.53 / +-20
+
+With the V/R current the law holds at every crossing: span 40.98 to 41.93 dB, maximum gain 39.33 to 41.00 dB and
+at most 0.86 dB of dB-linearity error, where the second revision with a constant 10 uA gave spans of 29.2 to
+34.0 dB and 7.5 dB of error. HD3 at minimum gain is -48.2 dBc or better (-38.9 dBc before). The mid-gain HD3
+misses at ss, -20 C, 1.08 V, passives bcs (-39.4 dBc) and just misses at tt, -20 C (-39.95 dBc), the same
+weak-inversion share of segment a that holds the mid-gain row open at slow_cold. At the input common-mode
+crossings the hd3_mid post refused its records, with 334 mVpp (vctrl 0.45 V, +30 mV) and 259 mVpp (vctrl 0.6 V,
+-30 mV) at the output against the 300 mVpp that the drive was set for from the AC gain, so HD3 at mid gain is not
+measured there. The pair's smallest Vds is 0.091 V at ff, 85 C, 1.08 V and 0.099 V at ff, 85 C, 1.32 V, passives
+wcs, under the 0.10 V budget of the plan, while HD3 there holds at -48.9 dBc or better. The offset loop cancels
+10 mV of either sign at every crossing, and 20 mV everywhere except the positive sign at ff, 85 C, 1.08 V, which
+reaches 15 mV. That limit was not traced further, since the row asks 10 mV.
+
+Second revision
+  The figures below are the second revision's, with a constant 10 uA.
 
 The gain, hd3 and offset benches of the second revision (commit 3677c75 with RD at 34.9 kohm, schematic netlists,
 no mismatch) were run once at the crossings of the specification's ranges with the configuration
