@@ -20,7 +20,7 @@ V/R bias current
   w 1 um, l 17,490 um, copied into ibias by a current-controlled source). It gives 10.00, 10.26 and 9.84 uA at tt,
   slow_cold and fast_hot, 11.69 and 8.47 uA at tt, -20 C and 85 C, and 7.43 to 13.60 uA at the process crossings.
   With it the gain bench at tt gives a span of 41.55 and 41.28 dB, a maximum gain of 40.36 and 39.74 dB and
-  0.29 and 0.18 dB of dB-linearity error at -20 and 85 C (signoff sim at commit ac665c2).
+  0.29 and 0.18 dB of dB-linearity error at -20 and 85 C (signoff sim at commit fe44d09).
 
 Symmetric OTA
   The five-transistor OTA's output could not fall below its tail node, 0.14 V under vcref at fast_hot, so -10 mV
@@ -59,7 +59,7 @@ Operating points with mixer offset
   way at slow_cold. It now starts its operating point from a nodeset on vc 0.545 V under vdd and writes no
   response unless that point agrees with a sweep out from zero within 2 mV of vc.
 
-.. list-table:: Mixer offset at maximum gain (signoff sim at commit ac665c2)
+.. list-table:: Mixer offset at maximum gain (signoff sim at commit fe44d09)
    :header-rows: 1
 
    * - Corner
@@ -566,7 +566,7 @@ Crossings
 ---------
 
 Third revision
-  ``make crossings`` at commit ac665c2 (V/R bias current, symmetric OTA, filtered vcref; extracted core with the
+  ``make crossings`` at commit fe44d09 (V/R bias current, symmetric OTA, filtered vcref; extracted core with the
   schematic vga_ctrl, vga_dcoc and vga_bias, no mismatch) ran the gain, offset, offset_mixer, hd3 and hd3_mid
   benches at the four process crossings, the input common mode 30 mV either side of vcmo and the temperature ends
   at typical process. The figures are the worst over each bench's points. The offset benches take no common-mode
