@@ -22,13 +22,13 @@ XP4 dn db vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.
 
 * NMOS mirror, improved Wilson
 * In weak inversion these NMOS devices have an Early voltage near 4 V even at L 60 um, so a simple mirror with
-* its diode at Vgs (0.08 to 0.2 V) and its copy at vc gave 15 to 24% more current out (5 to 10 mV of offset).
+* its diode at Vgs (0.08 to 0.2 V) and its copy at vc gave 15 to 24% more current out (4 to 10 mV of offset).
 * XN4 holds XN1 at XN2's Vds, and XN3 takes the output swing.
 XN1 dz dy vss vss sg13_lv_nmos w=0.4u l=60u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XN2 dy dy vss vss sg13_lv_nmos w=0.4u l=60u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-* W/L 1/150 as the pair keeps Vgs above 4 UT; 24 um2 for about 1.2 mV input-referred
+* W/L 1/150 as the pair for Vgs of 0.09 V (fast_hot) to 0.19 V (slow_cold); 24 um2 for about 1.2 mV input-referred
 XN4 dn dn dz vss sg13_lv_nmos w=0.2u l=30u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
 XN3 out dn dy vss sg13_lv_nmos w=0.2u l=30u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
-* the output falls to about 0.3 V, where the five-transistor OTA stopped at its tail node
+* the output holds its current down to about 0.1 V, where the five-transistor OTA stopped at its tail node
 
 .ends vga_ota
