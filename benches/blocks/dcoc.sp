@@ -77,7 +77,7 @@ echo "ota_gain_db = $&ota_gain_db"
 alter VOUT ac = 0
 
 * output range, the held outputs at which the nulling input stays within 3 mV of its value at vcref
-* (the symmetric OTA holds its current down to the sweep's start at tt, so no crossing is measured there)
+* (at tt and slow_cold the symmetric OTA holds its current down to the sweep's start, 0 V)
 dc VRH 0 $vdd_s 0.005
 let vos = v(vrp) - v(vcmo)
 meas dc vos_ref find vos at=$vref
