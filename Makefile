@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := gain ac_max ac_mixer offset offset_mixer hd3 hd3_mid power noise tran loop startup model
 STAMP := build/.python-packages
 
-.PHONY: all test layout gds layout-png datasheet gmid law blocks crossings recovery clean
+.PHONY: all test layout gds layout-png datasheet gmid law blocks crossings mismatch-groups recovery clean
 
 LAYOUT := build/gds/vga_core.gds
 EXTRACTED := build/extracted/vga_core_grounded.spice
@@ -67,6 +67,11 @@ blocks: $(STAMP)
 	    || echo "signoff sim $$bench at $$corner failed, see build/blocks/$$bench.$$corner.log"; \
 	  grep -E '^[a-z_0-9]+ [a-z_]+:' build/blocks/$$bench.$$corner.log || tail -3 build/blocks/$$bench.$$corner.log; \
 	done; done
+
+# once outside CI: sigma of the chain's gain at vctrl 0.2, 0.6 and 1.0 V in 10 samples at tt on the schematic,
+# with mismatch on in one group of devices at a time (scripts/mismatch_groups.py; --groups for finer groups)
+mismatch-groups: $(STAMP)
+	$(PYTHON) scripts/mismatch_groups.py --jobs 2
 
 # once outside CI: the shortest benches at the crossings of the specification's ranges and at the temperature
 # ends at typical process, JOBS runs at a time

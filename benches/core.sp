@@ -10,9 +10,9 @@ Vdd vdd 0 {vdd}
 
 * tail bias: 75 uA a side is six units of 12.5 uA; the auxiliary tails are 2 uA units
 Ibn vdd vbn 12.5u
-XNB vbn vbn 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNB vbn vbn 0 0 sg13_lv_nmos w=16u l=4u ng=2 ad=2.72p as=4.8p pd=16.68u ps=33.36u
 Iba vdd vbna 2u
-XNA vbna vbna 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNA vbna vbna 0 0 sg13_lv_nmos w=8u l=4u ng=2 ad=1.36p as=2.4p pd=8.68u ps=17.36u
 
 * vcref as the stages' output common mode: a load resistor of the stage carrying the 87 uA a side
 * that a load carries (75 uA of the pair and 12 uA of the auxiliary pair); the source's common mode too

@@ -39,7 +39,8 @@ XPX vbn px vdd vdd sg13_lv_pmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16
 * twice the current that XMX adds to the resistor
 
 * vbn diode, 12.5 uA
-XNB vbn vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNB vbn vbn vss vss sg13_lv_nmos w=16u l=4u ng=2 ad=2.72p as=4.8p pd=16.68u ps=33.36u
+* the stages' tail unit; a copy at another length carries another current
 
 * vbna, 2 uA a unit from an exact copy of the reference unit
 XNV pv vbgen vss vss sg13_lv_nmos w=16u l=8u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
@@ -47,7 +48,7 @@ XNV pv vbgen vss vss sg13_lv_nmos w=16u l=8u ng=1 ad=5.44p as=5.44p pd=32.68u ps
 XPV pv pv vdd vdd sg13_lv_pmos w=20u l=4u ng=5 ad=3.4p as=4.08p pd=22.72u ps=27.36u
 * five 4 um fingers against one, L 4 um for output resistance
 XPW vbna pv vdd vdd sg13_lv_pmos w=4u l=4u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XNA vbna vbna vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNA vbna vbna vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=1.36p as=2.4p pd=8.68u ps=17.36u
 * the stages' auxiliary tail unit
 
 * vbota, two stacked divisions
@@ -75,27 +76,29 @@ XRR5 r4 r5 vss rsil w=1u l=760u b=0
 XRR6 r5 vcmi vss rsil w=1u l=760u b=0
 XRP vcmi vcmi rs vss sg13_lv_nmos w=16u l=0.3u ng=3 ad=3.04p as=3.71p pd=17.35u ps=23.95u
 * 16 um at one tail unit, the stage pair's 96 um at six, so the tail sees the stage source voltage
-XRT rs vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRU rs vbn vss vss sg13_lv_nmos w=16u l=4u ng=2 ad=2.72p as=4.8p pd=16.68u ps=33.36u
 * auxiliary share of a side at 1/6, one unit of the six
 XRAX vcmi vcref ra vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * one finger of the stage's auxiliary device at its current, so the unit sees the stage's tail Vds
-XRAT ra vbna vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRAT ra vbna vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=1.36p as=2.4p pd=8.68u ps=17.36u
 
 * vcmo buffer, two stages
-XB1 bo vcmi bt vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XB2 bm cmb_in bt vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XB3 bm bm vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XB4 bo bm vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XBT bt vbna vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XB1 bo vcmi bt vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* pair and mirror at four times the first cut's area, about 1 mV of buffer offset sigma together
+XB2 bm cmb_in bt vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XB3 bm bm vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XB4 bo bm vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* At 64 um2 pair and 32 um2 mirror sides the mirror pole left 45 degrees of margin in the buffer loop.
+XBT bt vbna vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=1.36p as=2.4p pd=8.68u ps=17.36u
 * one vbna unit, 2 uA
-XBP cmb_out bo vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+XBP cmb_out bo vdd vdd sg13_lv_pmos w=16u l=2u ng=2 ad=2.72p as=4.8p pd=16.68u ps=33.36u
 * density of XB3 at four times its current, so bo sits at bm and the buffer has no systematic offset
-XBS1 cmb_out vbna vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XBS2 cmb_out vbna vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XBS1 cmb_out vbna vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=1.36p as=2.4p pd=8.68u ps=17.36u
+XBS2 cmb_out vbna vss vss sg13_lv_nmos w=8u l=4u ng=2 ad=1.36p as=2.4p pd=8.68u ps=17.36u
 * two vbna units, 4 uA: the output pole stays far enough above the crossover for 60 degrees
 XBC bo bz cap_cmim w=30u l=30u
-XBZ bz cmb_out vss rsil w=1u l=1400u b=0
-* Miller capacitor 1.35 pF with a 10 kohm zero resistor
+XBZ bz cmb_out vss rsil w=1u l=2800u b=0
+* Miller capacitor 1.35 pF with a 20 kohm zero resistor (10 kohm gave 61 degrees at fast_hot)
 XBR cmb_out vcmo vss rsil w=2u l=140u b=0
 * 500 ohm isolates the load capacitance from the loop
 

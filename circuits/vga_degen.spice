@@ -5,7 +5,7 @@ XRD a b vss rsil w=0.5u l=2540u b=0
 * RD quarter 34.9 kohm: the floor at slow_cold, the highest of the corners, sits about 0.3 dB under the law's
 * bottom, so at every corner the bottom lies where segment 0 alone adds conductance and the later segments are off
 
-* Segment gates sit on the stage's ladder, one dV (2.5 n UT) apart above g.
+* Segment gates sit on the stage's ladder, one dV (about 3.5 n UT) apart above g.
 * In weak inversion each step multiplies a segment's conductance by about 12, so the
 * segments come on in order and the bare device stays off until the upper half of the law.
 

@@ -3,10 +3,127 @@ Design notes
 
 Each design failure met while the VGA was built, with its cause and the fix. Figures are from ngspice runs of the
 schematic through ``signoff sim``, either of the sign-off benches or of the block benches in ``benches/blocks``
-(``signoff sim benches/blocks/blocks.toml BENCH``), at the corner named. The third revision (V/R bias current,
-symmetric offset OTA, filtered vcref) comes first, then the second revision (gain servo on a replica stage), and
-the first cut's notes follow them. In the third revision's notes the sign-off benches ran on the extracted core
-with the schematic vga_ctrl, vga_dcoc and vga_bias, and the block benches on the schematic.
+(``signoff sim benches/blocks/blocks.toml BENCH``), at the corner named. The fourth revision (the gain law under
+mismatch) comes first, then the third (V/R bias current, symmetric offset OTA, filtered vcref), the second (gain
+servo on a replica stage) and the first cut. In the third and fourth revisions' notes the sign-off benches ran on
+the extracted core with the schematic vga_ctrl, vga_dcoc and vga_bias, and the block benches on the schematic.
+
+Fourth revision: gain law under mismatch
+----------------------------------------
+
+Mismatch by group
+  ``make mismatch-groups`` runs the chain's gain at vctrl 0.2, 0.6 and 1.0 V in 10 samples at tt on the schematic,
+  with mismatch on in one group of devices at a time (scripts/mismatch_groups.py writes a copy of the circuits
+  with ``mm_ok=0`` on every kit device outside the group, and a renamed copy of the replica stage). A device with
+  ``mm_ok=0`` takes no draw, so the other devices' draws shift between groups, and only the sigmas compare. The
+  table gives the sigma of the chain's gain in dB before this revision (the circuits of f533e2f) and after it.
+
+  .. list-table:: Sigma of the chain's gain in dB, 10 samples at tt, schematic (make mismatch-groups)
+     :header-rows: 1
+
+     * - Mismatch only in
+       - Before, 0.2 / 0.6 / 1.0 V
+       - After, 0.2 / 0.6 / 1.0 V
+     * - every device
+       - 1.23 / 1.06 / 1.12
+       - 0.86 / 0.74 / 0.96
+     * - the replica's split tails
+       - 1.08 / 0.68 / 0.10
+       - 0.35 / 0.18 / 0.03
+     * - the replica's pair
+       - 0.53 / 0.82 / 1.20
+       - 0.52 / 0.81 / 1.20
+     * - vga_bias
+       - 0.17 / 1.11 / 0.27
+       - 0.06 / 0.30 / 0.12
+     * - vga_law, the strings, vga_servo
+       - 0.44 / 0.28 / 0.30
+       - 0.33 / 0.23 / 0.23
+     * - the replica's auxiliary pair and tails
+       - 0.30 / 0.19 / 0.10
+       - 0.22 / 0.14 / 0.08
+     * - the replica's gate ladder
+       - 0.14 / 0.07 / 0.00
+       - 0.10 / 0.02 / 0.00
+     * - the three signal stages
+       - 0.10 / 0.16 / 0.06
+       - 0.07 / 0.07 / 0.02
+
+  The replica's pair now carries most of the spread at the top and at mid gain. Its offset (about 1.1 mV sigma)
+  stands against 32 mV of replica input at the top, and the pair's area is fixed by its Vgs (case H2 of the design
+  review), so only a chopped or trimmed replica removes it.
+
+Tail units
+  A unit copy against its diode at 12.5 uA and Vds 0.3 V spreads 3.85% (sigma, 30 samples at tt) with the W 4 um,
+  L 1 um unit and 0.84% with W 16 um, L 4 um in two fingers, which has the same gm/ID (12.3 against 12.5) and
+  Vdsat (0.16 V at tt, 0.14 V at slow_cold, 0.19 V at fast_hot) and so the same tail Vds budget. Every tail,
+  the vbn diode and the vcmi replica's tail use it, and the auxiliary tails and every vbna copy use W 8 um, L 4 um
+  in two fingers. A device of another length on these diodes carries another current. The old ladder sink
+  (W 1 um, L 2 um on the W 4 um, L 1 um diode) carried 1.86 uA instead of an eighth of the unit, 1.56 uA. The new
+  sink is four fingers of the tail unit in series and carries 1.56 uA. The vga_bias block bench prints each tail,
+  the ladder sink and each copy against its diode: 0.98 to 1.03 for the stage tails and the ladder sink and 0.99
+  to 1.05 for the auxiliary tails over the three corners. The vcmi replica's tail sits at the stage source
+  voltage, not at the bench's 0.3 V, and reads 0.99 to 1.08.
+
+  The replica's split tails fell from 1.08 to 0.35 dB at vctrl 0.2 V (0.33 dB in 30 samples), against the
+  0.3 dB that a fourfold smaller unit sigma gave by scaling. The next step would be stronger inversion, and the
+  tails' Vds of 0.26 V at slow_cold (hd3 bench, 0.12 V budget at the signal peak over a Vdsat of 0.14 V) leaves no
+  room for it. The core bench made its own vbn and vbna diodes from the old units, and with the new tails its gain
+  at slow_cold was -57 dB. Its diodes are now the new units.
+
+vcmo buffer
+  The vcmi replica's tail and auxiliary units are the new units. The vcmo buffer's pair and PMOS mirror were first
+  made sixteen times larger (W 16 um, L 4 um and W 8 um, L 4 um, output device W 32 um, L 4 um), and the buffer
+  loop's phase margin fell from 62.2, 64.1 and 60.8 degrees to 45.0 degrees at tt (loop bench at the cmb probe,
+  schematic core). The mirror's pole had moved under the crossover. With the pair at W 8 um, L 2 um and the
+  mirror at W 4 um, L 2 um (four times the first cut's area) and the zero resistor at 20 kohm, the margin is 70.1,
+  73.3 and 66.4 degrees at tt, slow_cold and fast_hot. The vga_bias group reads 0.30 dB at vctrl 0.6 V (1.11 dB
+  before), inside the 0.35 dB target.
+
+Law devices
+  Finer groups inside vga_law (10 samples at tt, before this revision) put its spread in the NMOS reference and
+  copy units of the sums and sinks: 0.36, 0.28 and 0.23 dB at vctrl 0.2, 0.6 and 1.0 V, against 0.15 to 0.19 dB
+  for the V-I converter and master, 0.20 dB at 0.2 V for the squarers, 0.14 dB for the PMOS feeds of the
+  references, and 0.08 dB or less for the output mirrors and the R copies. All 58 of those NMOS units went from
+  W 2 um, L 40 um to W 4 um, L 80 um (the same W/L, four times the area), which gave 0.18, 0.14 and 0.12 dB for
+  them and 0.33, 0.23 and 0.23 dB for the whole law group. The 0.25 dB target at 0.2 V would also need the PMOS
+  divider family (forty W 8 um, L 16 um units and every copy on pm and vii) at four times the area, which is not
+  built.
+
+Ladder step and mid-gain HD3
+  The third attempt on hd3_mid_gain widens the gate ladder's step, so that segment a turns on later against
+  segment 0. With the new sink's current the step was tried at four lengths of rsil (hd3_vg block bench,
+  schematic, slow_cold), with HD3 at 300 mVpp and 4 dB of chain gain:
+
+  .. list-table:: HD3 at 4 dB of chain gain against the ladder step, slow_cold (hd3_vg block bench)
+     :header-rows: 1
+
+     * - rsil a step
+       - Step at slow_cold
+       - HD3 at 4 dB
+       - Floor at fast_hot
+     * - 1900 um (26.6 kohm)
+       - 57 mV
+       - -35.6 dBc
+       -
+     * - 2300 um
+       - 69 mV (the old step)
+       - -38.0 dBc
+       -
+     * - 2700 um
+       - 81 mV
+       - -40.2 dBc
+       - -4.03 dB
+     * - 3100 um
+       - 93 mV
+       - -42.3 dBc
+       - -3.30 dB
+
+  The ladder is now 3120 um a step (43.7 kohm, 12 segments of 260 um in the layout). With the extracted core the
+  mid-gain HD3 is -44.6, -42.4 and -50.9 dBc at tt, slow_cold and fast_hot (hd3_mid bench, signoff sim), against
+  -41.7, -39.1 and -45.9 dBc before. The cost is at the bottom of the law at tt, where the floor now lies 1.9 dB
+  under the bottom and segment a is half on: HD3 at vctrl 0.2 V is -42.7 dBc at tt (it was about -48 dBc), and
+  -52.4 and -54.7 dBc at slow_cold and fast_hot.
 
 Third revision: bias current and offset loop
 --------------------------------------------

@@ -354,7 +354,7 @@ Fourth round: the third revision
 The second revision was built, drawn and signed off at the three corners, and then run outside them. Three
 failures came from those runs, and a fresh reader of the revised plan (a V/R bias current, a symmetric offset OTA,
 a filtered vcref, and tail units and common-mode references sized for matching) found cases H1 to H4. H1 to H3
-belong to the matching work and are taken up with it. The figures for the fixes are from ``signoff sim`` on the
+belong to the matching work, which came after the others. The figures for the fixes are from ``signoff sim`` on the
 extracted core with the schematic vga_ctrl, vga_dcoc and vga_bias, and the design notes name each run.
 
 .. list-table::
@@ -387,6 +387,34 @@ extracted core with the schematic vga_ctrl, vga_dcoc and vga_bias, and the desig
      - moderate
      - vcref comes from vcmi through 1.1 Mohm of rhigh and 4.7 pF of thick-oxide gate, with no current into vcmi.
      - noise bench (stretch row); noise contributions at tt in the design notes
+   * - H1
+     - Tail units of sixteen times the area at the same W/L (W 16 um, L 4 um) on the W 4 um, L 1 um vbn diode
+       carry 26.7 uA at tt against the diode's 12.5 uA, since the threshold depends on length, and 160 uA a side
+       puts pairs and tails out of saturation. The auxiliary unit (W 8 um, L 4 um) on its W 4 um, L 2 um diode
+       carries 3.3 uA against 2.0 uA.
+     - serious
+     - A tail unit and the diode it copies have the same W, L and finger width: W 16 um, L 4 um, two fingers
+       for vbn, W 8 um, L 4 um, two fingers for vbna. The ladder sink is four fingers of the vbn unit in series
+       (an eighth of a unit), and every vbna copy in vga_bias is the new unit. The core bench's own diodes
+       changed with them; with the old ones its gain at slow_cold was -57 dB.
+     - bias block bench (each tail, the ladder sink and each copy against its diode at the three corners:
+       0.98 to 1.05, the vcmo buffer's output sinks 1.19 to 1.24 at their higher drain voltage); core bench
+   * - H2
+     - A longer input pair at the same W/L has a threshold about 65 mV lower, so the pair's Vds at the minimum-gain
+       peak falls to 0.05 V at ff, 85 C, 1.08 V.
+     - serious
+     - The pair stays at W 96 um, L 0.3 um. The replica pair's term stays (0.52 dB at vctrl 0.2 V, 1.20 dB at
+       1.0 V in the group table) and the gain_max_mismatch and gain_span_mismatch rows stay pending with it.
+     - hd3 benches printing the pair's Vds; the three mismatch rows in 30 samples
+   * - H3
+     - The vcmi replica's unit and the vcmo buffer's 2 um2 PMOS mirror, left unsized, put vcmo about 2.5 mV sigma
+       from the stages' output common mode.
+     - moderate
+     - The replica's tail and auxiliary units are the new units. The buffer's pair (W 8 um, L 2 um) and mirror
+       (W 4 um, L 2 um) have four times the first cut's area. At sixteen times (64 and 32 um2) the mirror's pole
+       left the buffer loop 45 degrees of margin at tt, so the larger devices were not kept, and the zero resistor
+       went from 10 to 20 kohm.
+     - make mismatch-groups (vga_bias 1.11 dB at vctrl 0.6 V before, 0.30 dB after); loop bench (pm_cmb)
    * - H4
      - At slow_cold vcref is about 0.68 V, so an OTA output limit of 0.15 V under vdd caps vc at vcref + 0.25 V,
        not + 0.3 V. It still covers the 0.19 V that 10 mV of mixer offset needs.

@@ -205,20 +205,21 @@ def stage_rows():
 
     # tails: 6 + 6 vbn units in common centroid (P N N P P N N P P N N P) between dummies
     order = "PNNPPNNPPNNP"
-    tails = [nmos(4, 1, 1, "vss", "vss", "vss")]
-    tails += [nmos(4, 1, 1, "sp" if c == "P" else "sn", "vbn", "vss") for c in order]
-    tails += [nmos(4, 1, 1, "vss", "vss", "vss")]
-    # ladder source: XLN1 and the PMOS mirror XLPD, XLP1, XLP2 in one well with its tap
-    ladder = [nmos(1, 2, 1, "lpb", "vbn", "vss"), "well",
+    tails = [nmos(16, 4, 2, "vss", "vss", "vss")]
+    tails += [nmos(16, 4, 2, "sp" if c == "P" else "sn", "vbn", "vss") for c in order]
+    tails += [nmos(16, 4, 2, "vss", "vss", "vss")]
+    rows.append(mos_row(tails))
+
+    # auxiliary tails: 6 + 6 vbna units, same pattern; then the ladder source, its sink XLN1 to XLN4 (four
+    # tail-unit fingers in series) and the PMOS mirror XLPD, XLP1, XLP2 in one well with its tap
+    atails = [nmos(8, 4, 2, "vss", "vss", "vss")]
+    atails += [nmos(8, 4, 2, "ap" if c == "P" else "an", "vbna", "vss") for c in order]
+    atails += [nmos(8, 4, 2, "vss", "vss", "vss")]
+    ladder = [nmos(8, 4, 1, "lpb", "vbn", "ln1"), nmos(8, 4, 1, "ln1", "vbn", "ln2"),
+              nmos(8, 4, 1, "ln2", "vbn", "ln3"), nmos(8, 4, 1, "ln3", "vbn", "vss"), "well",
               pmos(2, 2, 1, "lpb", "lpb", "vdd"), pmos(2, 2, 1, "g0", "lpb", "vdd"),
               pmos(2, 2, 1, "g0", "lpb", "vdd"), ntap("vdd"), "endwell"]
-    rows.append(mos_row(tails + ladder))
-
-    # auxiliary tails: 6 + 6 vbna units, same pattern
-    atails = [nmos(4, 2, 1, "vss", "vss", "vss")]
-    atails += [nmos(4, 2, 1, "ap" if c == "P" else "an", "vbna", "vss") for c in order]
-    atails += [nmos(4, 2, 1, "vss", "vss", "vss")]
-    rows.append(mos_row(atails))
+    rows.append(mos_row(atails + ladder))
 
     # input pair: each side four quarters of 24u/0.3u ng 4, in A B B A B A A B; the auxiliary pair
     # in halves of 6u/1u ng 3, in A B B A; dummies at both ends of each group
@@ -267,12 +268,12 @@ def stage_rows():
     for c in "PNNPPNNP":
         res.append(seq[c].pop(0))
     res.append(rsil_w1(190, "vss", "vss"))
-    # the gate ladder, 4 x 1900 um as 8 x 237.5 um each (rsil)
-    res.append(rsil(237.5, "vss", "vss"))
+    # the gate ladder, 4 x 3120 um as 12 x 260 um each (rsil)
+    res.append(rsil(260, "vss", "vss"))
     taps = ["g0", "ga", "gb", "gc", "vg"]
     for k in range(4):
-        res += serpentine(rsil, 237.5, 8, taps[k], taps[k + 1], f"rl{k + 1}")
-    res.append(rsil(237.5, "vss", "vss"))
+        res += serpentine(rsil, 260, 12, taps[k], taps[k + 1], f"rl{k + 1}")
+    res.append(rsil(260, "vss", "vss"))
     rows.append(("res", res, RSIL_PITCH))
     return rows
 

@@ -100,7 +100,7 @@ reason, and doc/design_notes.rst records the failures met and their fixes.
 | vga_law | circuits/vga_law.spice | vctrl np nn dp dn vbgen vio vii vdd vss |
 | vga_servo | circuits/vga_servo.spice | inp1 inn1 inp2 inn2 out vbgen vdd vss |
 | vga_dcoc | circuits/vga_dcoc.spice | outp outn vc vbota vdd vss |
-| vga_ota | circuits/vga_ota.spice | inp inn out mg vbota vdd vss |
+| vga_ota | circuits/vga_ota.spice | inp inn out vbota vdd vss |
 | vga_bias | circuits/vga_bias.spice | ibias vbn vbna vbgen vbota vcref vcmo vcmi trs_out trs_in cmb_out cmb_in vdd vss |
 
 Each feedback loop inside a block has its driven input on a port of its own (vgr, vii, trs_in, cmb_in), tied to the
@@ -112,13 +112,15 @@ Departures from the plan:
 | Plan | Built | Reason |
 |---|---|---|
 | Law from -0.5 to 40.5 dB | R_B / R_A of 2.2 a stage, about -1.4 to 40 dB at tt | the chain's ceiling at fast_hot is about 40 dB, because the pair's Vds equals its Vgs (design review, case B3) |
-| Segments turn on by their W R products on one gate | segments on a gate ladder above vg, one step (about 2.5 n UT) apart, bare MD on vg | in weak inversion every segment's conductance scales with its W/L at any gate voltage (case B2) |
+| Segments turn on by their W R products on one gate | segments on a gate ladder above vg, one step (about 3.5 n UT, 120 mV at tt) apart, bare MD on vg | in weak inversion every segment's conductance scales with its W/L at any gate voltage (case B2); steps of about 2.5 n UT left HD3 at mid gain at -39.1 dBc at slow_cold, where segment a conducts in weak inversion while segment 0 saturates |
 | Strings centred on vcmi | both strings centred on the pin vcmo | the replica then sees the mixer's own common mode, as stage 1 does, and the vcmo buffer takes the strings' source-sink mismatch |
 | vcref from a replica OTA | vcref from vcmi, the stages' output common mode, through an RC low-pass that draws no current | the OTA's balance point sat 0.33 V above the auxiliary pair's range at fast_hot, so one polarity of mixer offset was never cancelled (case B4); the low-pass keeps the bias servos' noise off the auxiliary pairs (case F3) |
 | Auxiliary tails 16 to 24 uA with the degeneration raised | 24 uA, 16 kohm | 11 uA of correction within about 0.18 V of vc |
 | Five-transistor OTA at 2.5 nA | symmetric OTA with an improved-Wilson NMOS mirror, 1.7 to 3.6 nA | the five-transistor OTA's output stopped 0.14 V under vcref at fast_hot (case F2); a simple NMOS mirror's diode sits in the linear region at nA currents |
 | Bias current from an ideal source | a V/R current in every bench | with a constant current the law's scale follows rsil's temperature coefficient (case F1) |
 | Reference diode W 4 um, L 2 um | W 16 um, L 8 um | its mismatch against the law's copy set a 2.4 dB sigma on the span |
+| vcmo buffer's pair and mirror resized for matching | four times the first cut's area, 20 kohm zero resistor | at sixteen times the mirror's pole left the buffer loop 45 degrees of margin; the vga_bias term is 0.30 dB at mid gain against the 0.35 dB target |
+| vga_law's devices that set N / D at four times the area | the 58 NMOS reference and copy units (W 4 um, L 80 um) | they carried most of the law's spread; the PMOS divider family is unchanged |
 | 20 pF at 4,300 um2 | 4,800 um2, 19 pF | the thick-oxide gate reaches 68 to 93% of its oxide capacitance at vcref |
 | one RD and MD per stage | four vga_degen quarters per stage | one quarter is the layout's matching unit |
 
@@ -164,6 +166,7 @@ targets, none of them part of CI:
 | `make law` | the equation-level sweep of the N / D law (scripts/law_sweep.py) |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and the sg13_hv_nmos gate capacitance at the three corners |
 | `make crossings` | the gain, offset, offset_mixer, hd3 and hd3_mid benches once at the crossings of the specification's ranges and at the temperature ends at typical process, JOBS at a time |
+| `make mismatch-groups` | the sigma of the chain's gain at vctrl 0.2, 0.6 and 1.0 V in 10 samples at tt on the schematic, with mismatch on in one group of devices at a time (scripts/mismatch_groups.py), as in the design notes |
 | `make layout` | the core's GDS (layout/vga_core.py) and its extracted netlist (scripts/extract_core.py); `make` and `make test` run it when the script changes |
 | `make gds` | the core's GDS alone (what the layout fault rebuilds) |
 | `make layout-png` | the layout picture in doc/ |
