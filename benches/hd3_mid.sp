@@ -25,12 +25,28 @@ foreach val 0.25 0.3 0.45 0.6 0.7 0.8
   alter vctl dc = $val
   ac lin 1 1meg 1meg
   let amp = 0.075 / mag(v(outp) - v(outn))
+  set amp = "$&amp"
   let ampn = -amp
   alter @vsp[sin] = [ 0 $&amp 1meg ]
   alter @vsn[sin] = [ 0 $&ampn 1meg ]
   save v(outp) v(outn) v(xvga.xcore.o1p) v(xvga.xcore.o1n) v(xvga.xcore.o2p) v(xvga.xcore.o2n)
   save v(xvga.xcore.x1_sp) v(xvga.xcore.x1_sn) v(xvga.xcore.x2_sp) v(xvga.xcore.x2_sn) v(xvga.xcore.x3_sp) v(xvga.xcore.x3_sn)
   tran 1n 6u
+
+  * At mid gain the large-signal gain can part from the AC gain by about 1 dB (input common mode 30 mV off
+  * vcmo), so a swing more than 5% off 300 mVpp sets the drive again from the transient's own swing.
+  let vpp = v(outp) - v(outn)
+  meas tran vout_hi max vpp from=2u to=6u
+  meas tran vout_lo min vpp from=2u to=6u
+  let ratio = (vout_hi - vout_lo) / 0.3
+  if abs(ratio - 1) > 0.05
+    let amp = $amp / ratio
+    let ampn = -amp
+    echo "drive at vctrl $val set again: swing ratio $&ratio"
+    alter @vsp[sin] = [ 0 $&amp 1meg ]
+    alter @vsn[sin] = [ 0 $&ampn 1meg ]
+    tran 1n 6u
+  end
 
   * headroom over the last four periods (the segments' shares of the current are printed by the
   * block bench hd3_vg on the schematic: the extracted core has no device names to probe)

@@ -125,6 +125,12 @@ Ladder step and mid-gain HD3
   under the bottom and segment a is half on: HD3 at vctrl 0.2 V is -42.7 dBc at tt (it was about -48 dBc), and
   -52.4 and -54.7 dBc at slow_cold and fast_hot.
 
+Servo operating point and power
+  With this revision's circuits the loop bench at slow_cold reaches every operating point without the transient
+  fallback, and the servo's margin at vctrl 0.7 V reads 71.4 degrees (signoff sim on the circuits of 508301f), so
+  the open point of the third revision is closed. The power bench gives 0.934 mW at tt, inside the revised plan's
+  supply table (779 uA, 0.935 mW) and the 0.95 mW row (0.9345 mW before this revision).
+
 Third revision: bias current and offset loop
 --------------------------------------------
 
@@ -205,14 +211,14 @@ Operating points with mixer offset
      - -20 to +20 mV
      - 2.82 / 1.67 kHz
 
-Servo operating point at slow_cold (open)
+Servo operating point at slow_cold
   Since the OTA's bias changed, the loop bench at slow_cold reaches the servo's operating point at vctrl 0.7 V
   only through ngspice's transient fallback (the point's op and one of its AC analyses), which signoff notes in
   its report. The servo's margin there reads 72.9 degrees. With ``optran 1 1 1 10u 3m 0``, so that the fallback
   runs long enough for the offset loop to settle, it reads 73.2 degrees, and with the earlier vbota units, where
   the point converged, 72.4 degrees. The stability row's smallest margin at slow_cold is 65.3 degrees at 0.35 V.
   A nodeset on vc near vcref gave more fallbacks, and itl1=500 the same two (signoff sim, slow_cold). The point
-  stays on the pending list.
+  converges with the fourth revision's circuits.
 
 Offset budget
   The loop holds the output at minus the OTA's input offset, so the OTA's offset reaches the output whole. Its
@@ -384,7 +390,7 @@ Input-referred noise (open)
   at the output, RD 18 nV/rtHz), so the models are not silent.
 
 Power against the plan's budget
-  The power bench gives 0.935 mW at tt (sign-off run of commit 3677c75) against the plan's 0.90 mW: the replica
+  The power bench gives 0.935 mW at tt (sign-off run of commit 3677c75) against the first plan's 0.90 mW: the replica
   stage (about 175 uA), the law block (29 uA), the four gate ladders (about 19 uA) and the 24 uA auxiliary tails
   in four stages. The specification's 0.95 mW row is met; the plan's remedy (tails at 70 uA a side, RL scaled) is
   not built.
@@ -401,15 +407,16 @@ Layout of the core
 ------------------
 
 layout/vga_core.py draws vga_core with the kit's PCells (KLayout, one at a time) placed and wired by gdstk. A
-stage stands in five rows: the tail units (6 + 6 in P N N P P N N P P N N P between dummies) with the ladder's
-source, the auxiliary tails in the same pattern, the input pair (each side four quarters of 24u/0.3u ng 4 in
+stage stands in five rows: the tail units (6 + 6 in P N N P P N N P P N N P between dummies), the auxiliary tails
+in the same pattern with the ladder's source, the input pair (each side four quarters of 24u/0.3u ng 4 in
 A B B A B A A B) beside the auxiliary pair (halves in A B B A), the degeneration transistors of the four quarters,
 and one row of resistor segments about 250 um long (RD, the segment halves mirrored about each quarter's middle,
 the loads interleaved P N N P P N N P, the gate ladder), each group between dummies of its own kind and length.
 Pins leave a row upwards on Metal2 and downwards on Metal4 to horizontal Metal3 tracks between the rows; nets in
 more than one channel, and the ports, have Metal4 spines at the stage's sides (outputs on the right, facing the
 next stage's inputs); Metal5 buses in the top cell join the three stages. ``signoff run signoff/vga_core.toml``
-passes DRC, LVS (285 devices after merging, 11 ports) and extraction; the area is 0.178 mm2.
+passes DRC, LVS (224 devices after merging, 11 ports) and extraction; the area is 0.250 mm2, up from
+0.178 mm2 with the first tail units.
 
 DRC: resistor segments at 0.90 um pitch
   The first rppd segments, 0.90 um apart, left 0.04 um between their pSD and their head EXTBlock (pSD.b, EXTB.b,
@@ -681,6 +688,92 @@ Include of the OTA
 
 Crossings
 ---------
+
+Fourth revision
+  ``make crossings`` on the circuits of commit 508301f (tail units and common-mode references sized for matching,
+  law units at four times the area, the wider ladder step; extracted core with the schematic vga_ctrl, vga_dcoc
+  and vga_bias, no mismatch) ran the same benches at the same crossings. Every row holds at every crossing. The
+  hd3_mid bench now sets the drive again from the transient's own swing when that is more than 5% off 300 mVpp,
+  because at mid gain, with the input common mode 30 mV off vcmo, the large-signal gain parted from the AC gain by
+  about 1 dB, and the records came out at 260 and 337 mVpp. The tt_cm columns for mid-gain HD3 are from a rerun of
+  that bench with the change. The pair's smallest Vds at ff, 85 C, 1.08 V is 0.096 V, under the plan's 0.10 V
+  budget (0.091 V in the third revision), while HD3 there is -50.2 dBc at minimum gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Span (dB)
+     - Maximum (dB)
+     - dB-linearity error (dB)
+     - HD3 min / max / mid gain (dBc)
+     - Smallest pair / tail Vds (V)
+     - Offset (mV)
+     - Residual at 10 mV of mixer offset (mV) / range cancelled (mV)
+   * - ss, 85 C, 1.08 V, rsil wcs
+     - 41.35
+     - 39.77
+     - 0.33
+     - -43.8 / -51.5 / -46.6
+     - 0.165 / 0.233
+     - 1.20
+     - 1.66 / +-20
+   * - ff, 85 C, 1.08 V
+     - 40.28
+     - 39.61
+     - 0.39
+     - -50.2 / -50.4 / -51.9
+     - 0.096 / 0.298
+     - 3.47
+     - 4.69 / -20 to +15
+   * - ss, -20 C, 1.08 V, passives bcs
+     - 41.85
+     - 40.93
+     - 0.21
+     - -44.6 / -48.6 / -43.4
+     - 0.263 / 0.254
+     - 0.62
+     - 0.92 / +-20
+   * - ff, 85 C, 1.32 V, passives wcs
+     - 40.49
+     - 39.31
+     - 0.28
+     - -51.8 / -53.0 / -49.1
+     - 0.103 / 0.484
+     - 4.30
+     - 5.51 / +-20
+   * - tt, input common mode vcmo - 30 mV
+     - 41.37
+     - 40.32
+     - 0.90
+     - -43.1 / -53.0 / -45.5
+     - 0.189 / 0.361
+     - as tt
+     - as tt
+   * - tt, input common mode vcmo + 30 mV
+     - 41.10
+     - 39.65
+     - 0.72
+     - -42.5 / -51.7 / -45.0
+     - 0.181 / 0.358
+     - as tt
+     - as tt
+   * - tt, -20 C
+     - 41.53
+     - 40.36
+     - 0.23
+     - -43.9 / -50.2 / -42.7
+     - 0.220 / 0.376
+     - 0.92
+     - 1.32 / +-20
+   * - tt, 85 C
+     - 41.08
+     - 39.73
+     - 0.22
+     - -45.1 / -53.9 / -47.4
+     - 0.140 / 0.347
+     - 1.81
+     - 2.52 / +-20
 
 Third revision
   ``make crossings`` at commit fe44d09 (V/R bias current, symmetric OTA, filtered vcref; extracted core with the

@@ -188,7 +188,7 @@ netlist that the whole VGA's benches simulate; nothing built is committed.
 
 | Item | State |
 |---|---|
-| vga_core layout (gdstk script, common centroid) | built; 0.178 mm2 |
+| vga_core layout (gdstk script, common centroid) | built; 0.250 mm2 |
 | DRC (kit's KLayout deck), LVS (Magic and netgen), extraction (capacitance) | pass in `signoff run signoff/vga_core.toml` |
 | core_bandwidth on the extracted core alone | met, see the table |
 | whole-VGA benches | simulate the extracted core (couplings off the signal path split to vss, scripts/extract_core.py) with the schematic ctrl, dcoc and bias |
