@@ -115,7 +115,7 @@ XAZ vio vz at vss sg13_lv_nmos w=8u l=4u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7
 * 32 um2 a side for a small centre offset
 XAD ad ad vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XAM vio ad vdd vdd sg13_lv_pmos w=4u l=8u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XAT at num vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XAT at num vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * tail Is, low gm so that the Miller capacitor sets the crossover below the x pole
 XCM vii cz cap_cmim w=52u l=52u
 * 4 pF Miller capacitor splits the poles of vii and x, twice the former value for the larger pass units' gate load
@@ -125,32 +125,31 @@ XRZ cz x vss rppd w=1u l=192u b=0
 * Is, Is (1 - x) and Is (1 + x) = 2 Is - Is (1 - x) as NMOS references
 XPU nu pm vdd vdd sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XNUC nu nu num vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XNUB num num vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNUB num num vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XPB nb vii vdd vdd sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XNBC nb nb nbm vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XNBB nbm nbm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNBB nbm nbm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XPA1 na pm vdd vdd sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XPA2 na pm vdd vdd sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XNBXC na nb nbx vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XNBXB nbx nbm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNBXB nbx nbm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XNAC na na nam vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNAB nam nam vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNAB nam nam vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * na cascodes W 1u L 2u put na about 60 mV higher, so the nb copy into na keeps its cascode
 * saturated at vctrl 0.2 V, where na is small and nb large. Narrower starves XPA at ss, -20 C, 1.08 V.
-* NMOS units W 4u L 80u run at 5 uA per W/L, strong inversion; 320 um2 for 0.22 % sigma a unit, since their
-* copies set N / D (at W 2u L 40u they carried most of the law's spread)
+* NMOS units W 2u L 40u run at 5 uA per W/L, strong inversion, 0.45 % sigma a unit
 * A unit error on the na side moves N by a constant, so the copy into na keeps its cascode.
 
 * second na and nb pair for the nn and dn sinks
 XPB2 nb2 vii vdd vdd sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XNB2C nb2 nb2 nb2m vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XNB2B nb2m nb2m vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNB2B nb2m nb2m vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XPA3 na2 pm vdd vdd sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XPA4 na2 pm vdd vdd sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XNB2XC na2 nb2 nb2x vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XNB2XB nb2x nb2m vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNB2XB nb2x nb2m vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XNA2C na2 na2 na2m vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNA2B na2m na2m vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNA2B na2m na2m vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * Gate current at ff, 85 C grows with the units on a diode, 2.4 nA from nbm with twelve units.
 * The sinks' twelve units sit on their own diodes, so na and nb keep six each.
 
@@ -159,20 +158,20 @@ XRV vdd vbs vss rppd w=0.5u l=1538u b=0
 * 800 kohm of rppd drops 0.2 V at Is, the tails' drain-source room, within 10 % over the corners
 XMV vb vb vbs vdd sg13_lv_pmos w=48u l=4u ng=1 ad=16.3p as=16.3p pd=96.7u ps=96.7u
 XNVC vb nu nv1 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XNVB nv1 num vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XNVB nv1 num vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * translinear squarer P: I4 = I1 I2 / I3 with source-coupled PMOS pairs in weak inversion
 XTPA cp_sa cp_d3 vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XLP1 cp_g cp_g cp_sa vdd sg13_lv_pmos w=48u l=4u ng=1 ad=16.3p as=16.3p pd=96.7u ps=96.7u
 XLP3 cp_d3 vb cp_sa vdd sg13_lv_pmos w=48u l=4u ng=1 ad=16.3p as=16.3p pd=96.7u ps=96.7u
-XKP1 cp_g nam vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XKP1 cp_g nam vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XKP3C cp_d3 nu cp_k3 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XKP3 cp_k3 num vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XKP3 cp_k3 num vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XTPB cp_sb cp_d2 vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XLP2 cp_d2 vb cp_sb vdd sg13_lv_pmos w=48u l=4u ng=1 ad=16.3p as=16.3p pd=96.7u ps=96.7u
 XLP4 pr cp_g cp_sb vdd sg13_lv_pmos w=48u l=4u ng=1 ad=16.3p as=16.3p pd=96.7u ps=96.7u
 XKP2C cp_d2 na cp_k2 vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XKP2 cp_k2 nam vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XKP2 cp_k2 nam vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * W/L 12 keeps the loop under an inversion coefficient of about 0.1 at 2 Is
 * Tails W 1u L 4u take 0.6 V of Vsg, so the loop devices keep 0.3 V of Vsd above the 0.2 V drop.
 * I2 and I3 sinks cascoded like their diodes, so each copy sees the diode's drain voltage.
@@ -180,34 +179,34 @@ XKP2 cp_k2 nam vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u p
 * cascode's room, and the R cell's I1 sink sits at the same voltage, so the drain error cancels in (P + Q) / 2 - R.
 XPR1C pr pr prm vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XPR2C pr pr prm vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XPR1 prm prm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XPR2 prm prm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPR1 prm prm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XPR2 prm prm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XPRNC ns pr prn vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XPRN prn prm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPRN prn prm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XPRDC ds pr prd vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XPRD prd prm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPRD prd prm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * P / 2 into each sum through cascoded copies at the diode's drain voltage
 
 * translinear squarer Q: I4 = I1 I2 / I3 with source-coupled PMOS pairs in weak inversion
 XTQA cq_sa cq_d3 vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XLQ1 cq_g cq_g cq_sa vdd sg13_lv_pmos w=48u l=4u ng=1 ad=16.3p as=16.3p pd=96.7u ps=96.7u
 XLQ3 cq_d3 vb cq_sa vdd sg13_lv_pmos w=48u l=4u ng=1 ad=16.3p as=16.3p pd=96.7u ps=96.7u
-XKQ1 cq_g nbm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XKQ1 cq_g nbm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XKQ3C cq_d3 nu cq_k3 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XKQ3 cq_k3 num vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XKQ3 cq_k3 num vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XTQB cq_sb cq_d2 vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XLQ2 cq_d2 vb cq_sb vdd sg13_lv_pmos w=48u l=4u ng=1 ad=16.3p as=16.3p pd=96.7u ps=96.7u
 XLQ4 qr cq_g cq_sb vdd sg13_lv_pmos w=48u l=4u ng=1 ad=16.3p as=16.3p pd=96.7u ps=96.7u
 XKQ2C cq_d2 nb cq_k2 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XKQ2 cq_k2 nbm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XKQ2 cq_k2 nbm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XQR1C qr qr qrm vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XQR2C qr qr qrm vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XQR1 qrm qrm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XQR2 qrm qrm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XQR1 qrm qrm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XQR2 qrm qrm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XQRNC ns qr qrn vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XQRN qrn qrm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XQRN qrn qrm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XQRDC ds qr qrd vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XQRD qrd qrm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XQRD qrd qrm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * Q / 2 into each sum through cascoded copies at the diode's drain voltage
 
 * reference squarer R = Is Is / Is, a copy of the P and Q cells at x = 0
@@ -215,31 +214,31 @@ XQRD qrd qrm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=
 XTRA cr_sa cr_d3 vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XLR1 cr_g cr_g cr_sa vdd sg13_lv_pmos w=48u l=4u ng=1 ad=16.3p as=16.3p pd=96.7u ps=96.7u
 XLR3 cr_d3 vb cr_sa vdd sg13_lv_pmos w=48u l=4u ng=1 ad=16.3p as=16.3p pd=96.7u ps=96.7u
-XKR1 cr_g num vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XKR1 cr_g num vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XKR3C cr_d3 nu cr_k3 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XKR3 cr_k3 num vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XKR3 cr_k3 num vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XTRB cr_sb cr_d2 vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XLR2 cr_d2 vb cr_sb vdd sg13_lv_pmos w=48u l=4u ng=1 ad=16.3p as=16.3p pd=96.7u ps=96.7u
 XLR4 rr cr_g cr_sb vdd sg13_lv_pmos w=48u l=4u ng=1 ad=16.3p as=16.3p pd=96.7u ps=96.7u
 XKR2C cr_d2 nu cr_k2 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XKR2 cr_k2 num vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XKR2 cr_k2 num vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRR1C rr rr rrm vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRR2C rr rr rrm vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRR1 rrm rrm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRR2 rrm rrm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRR1 rrm rrm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XRR2 rrm rrm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * two-unit diode like pr and qr, so the output device sees their drain voltage
 XRP1C rp rr rp1 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRP1 rp1 rrm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRP1 rp1 rrm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRP2C rp rr rp2 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XRP2 rp2 rrm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XRP2 rp2 rrm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRPD rp rp vdd vdd sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * R turned into a PMOS divider-sized diode, each unit on rp sources one R
 
 * N = 3 (2 Is (1 + x) + (P + Q) / 2 - R), summed at a PMOS diode
 XONL1C ns na ns1 vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XONL1 ns1 nam vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XONL1 ns1 nam vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XONL2C ns na ns2 vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XONL2 ns2 nam vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XONL2 ns2 nam vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XONS ns rp vdd vdd sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * linear term straight from the converter's copies, the square term as (P + Q) / 2 less R at this scale
 XOND ns ns vdd vdd sg13_lv_pmos w=16u l=8u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
@@ -250,29 +249,29 @@ XONP3 np ns vdd vdd sg13_lv_pmos w=16u l=8u ng=1 ad=5.44p as=5.44p pd=32.68u ps=
 
 * nn sink, the same sum built again from the precision copies
 XONNL1C nn na2 nnl1 vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XONNL1 nnl1 na2m vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XONNL1 nnl1 na2m vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XONNL2C nn na2 nnl2 vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XONNL2 nnl2 na2m vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XONNL2 nnl2 na2m vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XONNL3C nn na2 nnl3 vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XONNL3 nnl3 na2m vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XONNL3 nnl3 na2m vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XONNL4C nn na2 nnl4 vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XONNL4 nnl4 na2m vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XONNL4 nnl4 na2m vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XONNL5C nn na2 nnl5 vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XONNL5 nnl5 na2m vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XONNL5 nnl5 na2m vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XONNL6C nn na2 nnl6 vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XONNL6 nnl6 na2m vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XONNL6 nnl6 na2m vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XONNP1C nn pr nnp1 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XONNP1 nnp1 prm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XONNP1 nnp1 prm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XONNP2C nn pr nnp2 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XONNP2 nnp2 prm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XONNP2 nnp2 prm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XONNP3C nn pr nnp3 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XONNP3 nnp3 prm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XONNP3 nnp3 prm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XONNQ1C nn qr nnq1 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XONNQ1 nnq1 qrm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XONNQ1 nnq1 qrm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XONNQ2C nn qr nnq2 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XONNQ2 nnq2 qrm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XONNQ2 nnq2 qrm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XONNQ3C nn qr nnq3 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XONNQ3 nnq3 qrm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XONNQ3 nnq3 qrm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XONNR1 nn rp vdd vdd sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XONNR2 nn rp vdd vdd sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XONNR3 nn rp vdd vdd sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -280,9 +279,9 @@ XONNR3 nn rp vdd vdd sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps
 
 * D = 3 (2 Is (1 - x) + (P + Q) / 2 - R), summed at a PMOS diode
 XODL1C ds nb ds1 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XODL1 ds1 nbm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XODL1 ds1 nbm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XODL2C ds nb ds2 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XODL2 ds2 nbm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XODL2 ds2 nbm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XODS ds rp vdd vdd sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * linear term straight from the converter's copies, the square term as (P + Q) / 2 less R at this scale
 XODD ds ds vdd vdd sg13_lv_pmos w=16u l=8u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
@@ -293,29 +292,29 @@ XODP3 dp ds vdd vdd sg13_lv_pmos w=16u l=8u ng=1 ad=5.44p as=5.44p pd=32.68u ps=
 
 * dn sink, the same sum built again from the precision copies
 XODNL1C dn nb2 dnl1 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XODNL1 dnl1 nb2m vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XODNL1 dnl1 nb2m vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XODNL2C dn nb2 dnl2 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XODNL2 dnl2 nb2m vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XODNL2 dnl2 nb2m vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XODNL3C dn nb2 dnl3 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XODNL3 dnl3 nb2m vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XODNL3 dnl3 nb2m vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XODNL4C dn nb2 dnl4 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XODNL4 dnl4 nb2m vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XODNL4 dnl4 nb2m vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XODNL5C dn nb2 dnl5 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XODNL5 dnl5 nb2m vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XODNL5 dnl5 nb2m vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XODNL6C dn nb2 dnl6 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XODNL6 dnl6 nb2m vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XODNL6 dnl6 nb2m vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XODNP1C dn pr dnp1 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XODNP1 dnp1 prm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XODNP1 dnp1 prm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XODNP2C dn pr dnp2 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XODNP2 dnp2 prm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XODNP2 dnp2 prm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XODNP3C dn pr dnp3 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XODNP3 dnp3 prm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XODNP3 dnp3 prm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XODNQ1C dn qr dnq1 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XODNQ1 dnq1 qrm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XODNQ1 dnq1 qrm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XODNQ2C dn qr dnq2 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XODNQ2 dnq2 qrm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XODNQ2 dnq2 qrm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XODNQ3C dn qr dnq3 vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XODNQ3 dnq3 qrm vss vss sg13_lv_nmos w=4u l=80u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XODNQ3 dnq3 qrm vss vss sg13_lv_nmos w=2u l=40u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XODNR1 dn rp vdd vdd sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XODNR2 dn rp vdd vdd sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XODNR3 dn rp vdd vdd sg13_lv_pmos w=8u l=16u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u

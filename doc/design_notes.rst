@@ -16,7 +16,8 @@ Mismatch by group
   with mismatch on in one group of devices at a time (scripts/mismatch_groups.py writes a copy of the circuits
   with ``mm_ok=0`` on every kit device outside the group, and a renamed copy of the replica stage). A device with
   ``mm_ok=0`` takes no draw, so the other devices' draws shift between groups, and only the sigmas compare. The
-  table gives the sigma of the chain's gain in dB before this revision (the circuits of f533e2f) and after it.
+  table gives the sigma of the chain's gain in dB before this revision (the circuits of f533e2f) and after it
+  (the law's units as before, see Law settling with larger units).
 
   .. list-table:: Sigma of the chain's gain in dB, 10 samples at tt, schematic (make mismatch-groups)
      :header-rows: 1
@@ -26,7 +27,7 @@ Mismatch by group
        - After, 0.2 / 0.6 / 1.0 V
      * - every device
        - 1.23 / 1.06 / 1.12
-       - 0.86 / 0.74 / 0.96
+       - 0.89 / 0.77 / 0.90
      * - the replica's split tails
        - 1.08 / 0.68 / 0.10
        - 0.35 / 0.18 / 0.03
@@ -35,21 +36,23 @@ Mismatch by group
        - 0.52 / 0.81 / 1.20
      * - vga_bias
        - 0.17 / 1.11 / 0.27
-       - 0.06 / 0.30 / 0.12
+       - 0.05 / 0.30 / 0.12
      * - vga_law, the strings, vga_servo
        - 0.44 / 0.28 / 0.30
-       - 0.33 / 0.23 / 0.23
+       - 0.44 / 0.28 / 0.30
      * - the replica's auxiliary pair and tails
        - 0.30 / 0.19 / 0.10
-       - 0.22 / 0.14 / 0.08
+       - 0.21 / 0.14 / 0.08
      * - the replica's gate ladder
        - 0.14 / 0.07 / 0.00
-       - 0.10 / 0.02 / 0.00
+       - 0.09 / 0.02 / 0.00
      * - the three signal stages
        - 0.10 / 0.16 / 0.06
-       - 0.07 / 0.07 / 0.02
+       - 0.06 / 0.07 / 0.02
 
-  The replica's pair now carries most of the spread at the top and at mid gain. Its offset (about 1.1 mV sigma)
+  The replica's auxiliary group fell from 0.30 to 0.21 dB at vctrl 0.2 V with its tail units at four times the
+  area, against a 0.15 dB target; its pair and degeneration resistor are unchanged, and the group was not split
+  further. The replica's pair now carries most of the spread at the top and at mid gain. Its offset (about 1.1 mV sigma)
   stands against 32 mV of replica input at the top, and the pair's area is fixed by its Vgs (case H2 of the design
   review), so only a chopped or trimmed replica removes it.
 
@@ -84,11 +87,18 @@ Law devices
   Finer groups inside vga_law (10 samples at tt, before this revision) put its spread in the NMOS reference and
   copy units of the sums and sinks: 0.36, 0.28 and 0.23 dB at vctrl 0.2, 0.6 and 1.0 V, against 0.15 to 0.19 dB
   for the V-I converter and master, 0.20 dB at 0.2 V for the squarers, 0.14 dB for the PMOS feeds of the
-  references, and 0.08 dB or less for the output mirrors and the R copies. All 58 of those NMOS units went from
-  W 2 um, L 40 um to W 4 um, L 80 um (the same W/L, four times the area), which gave 0.18, 0.14 and 0.12 dB for
-  them and 0.33, 0.23 and 0.23 dB for the whole law group. The 0.25 dB target at 0.2 V would also need the PMOS
-  divider family (forty W 8 um, L 16 um units and every copy on pm and vii) at four times the area, which is not
-  built.
+  references, and 0.08 dB or less for the output mirrors and the R copies. All 58 of those NMOS units were made
+  W 4 um, L 80 um (the same W/L, four times the area), which gave 0.18, 0.14 and 0.12 dB for them and 0.33, 0.23
+  and 0.23 dB for the whole law group.
+
+Law settling with larger units
+  With those units the CI run of commit f73c39f missed function_corners at fast_hot: the transient gain 20 us
+  after the step to vctrl 1.0 V was 36.9 dB against the AC gain's 39.7 dB, and 13.0 dB after the step to 0.6 V.
+  The tran bench at fast_hot on the schematic gave 36.8 dB with the larger units and 38.6 dB with the W 2 um,
+  L 40 um units, all else equal: the units run at about 0.25 uA on diodes of six to ten units, and their gate
+  capacitance sets how fast the law's copies follow vctrl. The units are back at W 2 um, L 40 um. More area at
+  the same settling would need a higher current in the law, or stronger inversion within its headroom at ss,
+  -20 C, 1.08 V; neither was tried.
 
 Ladder step and mid-gain HD3
   The third attempt on hd3_mid_gain widens the gate ladder's step, so that segment a turns on later against
@@ -691,7 +701,7 @@ Crossings
 
 Fourth revision
   ``make crossings`` on the circuits of commit 508301f (tail units and common-mode references sized for matching,
-  law units at four times the area, the wider ladder step; extracted core with the schematic vga_ctrl, vga_dcoc
+  law units at four times the area, since taken back, the wider ladder step; extracted core with the schematic vga_ctrl, vga_dcoc
   and vga_bias, no mismatch) ran the same benches at the same crossings. Every row holds at every crossing. The
   hd3_mid bench now sets the drive again from the transient's own swing when that is more than 5% off 300 mVpp,
   because at mid gain, with the input common mode 30 mV off vcmo, the large-signal gain parted from the AC gain by

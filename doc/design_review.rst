@@ -397,8 +397,9 @@ extracted core with the schematic vga_ctrl, vga_dcoc and vga_bias, and the desig
        for vbn, W 8 um, L 4 um, two fingers for vbna. The ladder sink is four fingers of the vbn unit in series
        (an eighth of a unit), and every vbna copy in vga_bias is the new unit. The core bench's own diodes
        changed with them; with the old ones its gain at slow_cold was -57 dB.
-     - bias block bench (each tail, the ladder sink and each copy against its diode at the three corners:
-       0.98 to 1.05, the vcmo buffer's output sinks 1.19 to 1.24 at their higher drain voltage); core bench
+     - bias block bench, each tail, the ladder sink and each copy against its diode at the three corners: 0.98
+       to 1.05 for the stage tails, the ladder sink and the auxiliary tails; copies at higher drain voltages
+       read more (the vcmi replica's units up to 1.13, the vcmo buffer's tail and sinks 1.04 to 1.24); core bench
    * - H2
      - A longer input pair at the same W/L has a threshold about 65 mV lower, so the pair's Vds at the minimum-gain
        peak falls to 0.05 V at ff, 85 C, 1.08 V.

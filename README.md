@@ -120,7 +120,7 @@ Departures from the plan:
 | Bias current from an ideal source | a V/R current in every bench | with a constant current the law's scale follows rsil's temperature coefficient (case F1) |
 | Reference diode W 4 um, L 2 um | W 16 um, L 8 um | its mismatch against the law's copy set a 2.4 dB sigma on the span |
 | vcmo buffer's pair and mirror resized for matching | four times the first cut's area, 20 kohm zero resistor | at sixteen times the mirror's pole left the buffer loop 45 degrees of margin; the vga_bias term is 0.30 dB at mid gain against the 0.35 dB target |
-| vga_law's devices that set N / D at four times the area | the 58 NMOS reference and copy units (W 4 um, L 80 um) | they carried most of the law's spread; the PMOS divider family is unchanged |
+| vga_law's devices that set N / D at four times the area | unchanged, W 2 um, L 40 um | at four times the area the law's copies settled too slowly for the transient gain row at fast_hot (36.9 dB against 38 dB) |
 | 20 pF at 4,300 um2 | 4,800 um2, 19 pF | the thick-oxide gate reaches 68 to 93% of its oxide capacitance at vcref |
 | one RD and MD per stage | four vga_degen quarters per stage | one quarter is the layout's matching unit |
 
