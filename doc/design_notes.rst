@@ -58,7 +58,7 @@ Mismatch by group
 
 Tail units
   A unit copy against its diode at 12.5 uA and Vds 0.3 V spreads 3.85% (sigma, 30 samples at tt) with the W 4 um,
-  L 1 um unit and 0.84% with W 16 um, L 4 um in two fingers, which has the same gm/ID (12.3 against 12.5) and
+  L 1 um unit and 0.84% with W 16 um, L 4 um in two fingers, which has the same gm/ID (12.5 against 12.3) and
   Vdsat (0.16 V at tt, 0.14 V at slow_cold, 0.19 V at fast_hot) and so the same tail Vds budget. Every tail,
   the vbn diode and the vcmi replica's tail use it, and the auxiliary tails and every vbna copy use W 8 um, L 4 um
   in two fingers. A device of another length on these diodes carries another current. The old ladder sink
@@ -79,8 +79,8 @@ vcmo buffer
   made sixteen times larger (W 16 um, L 4 um and W 8 um, L 4 um, output device W 32 um, L 4 um), and the buffer
   loop's phase margin fell from 62.2, 64.1 and 60.8 degrees to 45.0 degrees at tt (loop bench at the cmb probe,
   schematic core). The mirror's pole had moved under the crossover. With the pair at W 8 um, L 2 um and the
-  mirror at W 4 um, L 2 um (four times the first cut's area) and the zero resistor at 20 kohm, the margin is 70.1,
-  73.3 and 66.4 degrees at tt, slow_cold and fast_hot. The vga_bias group reads 0.30 dB at vctrl 0.6 V (1.11 dB
+  mirror at W 4 um, L 2 um (four times the first cut's area) and the zero resistor at 20 kohm, the margin is 69.8,
+  73.0 and 66.2 degrees at tt, slow_cold and fast_hot (loop bench, extracted core, CI run of 6de0291). The vga_bias group reads 0.30 dB at vctrl 0.6 V (1.11 dB
   before), inside the 0.35 dB target.
 
 Law devices
@@ -130,15 +130,23 @@ Ladder step and mid-gain HD3
        - -3.30 dB
 
   The ladder is now 3120 um a step (43.7 kohm, 12 segments of 260 um in the layout). With the extracted core the
-  mid-gain HD3 is -44.6, -42.4 and -50.9 dBc at tt, slow_cold and fast_hot (hd3_mid bench, signoff sim), against
-  -41.7, -39.1 and -45.9 dBc before. The cost is at the bottom of the law at tt, where the floor now lies 1.9 dB
-  under the bottom and segment a is half on: HD3 at vctrl 0.2 V is -42.7 dBc at tt (it was about -48 dBc), and
-  -52.4 and -54.7 dBc at slow_cold and fast_hot.
+  mid-gain HD3 is -44.6, -42.4 and -50.2 dBc at tt, slow_cold and fast_hot in the CI run of 6de0291, against
+  -41.7, -39.1 and -45.9 dBc in the CI run of 07c6967. The cost is at the bottom of the law at tt, which now lies 1.9 dB over the
+  floor, near the range in which segment a conducts in weak inversion (see Law bottom against the floor): HD3 at
+  vctrl 0.2 V is -43.2 dBc at tt (-51.2 dBc in the CI run of 07c6967), and -53.7 and -51.8 dBc at slow_cold and
+  fast_hot (CI run of 6de0291).
+
+Mismatch rows
+  In the CI run of 6de0291 (30 samples at tt, extracted core) the worst dB-linearity error is 0.94 dB, so
+  db_linearity_mismatch is met (3.48 dB in the CI run of 07c6967). The worst span is 39.67 dB (3 of 30 under
+  40 dB, 38.09 dB before) and the worst maximum gain 37.75 dB (2 of 30 under 38 dB, 37.05 dB before). Both stay
+  pending as out of reach: the replica's pair gives 1.20 dB of the chain's sigma at the top, and only a chopped or
+  trimmed replica removes it. The records of the three attempts are in doc/attempts.
 
 Servo operating point and power
   With this revision's circuits the loop bench at slow_cold reaches every operating point without the transient
-  fallback, and the servo's margin at vctrl 0.7 V reads 71.4 degrees (signoff sim on the circuits of 508301f), so
-  the open point of the third revision is closed. The power bench gives 0.934 mW at tt, inside the revised plan's
+  fallback, and the servo's margin at vctrl 0.7 V reads 71.4 degrees (CI run of 6de0291), so the open point of the
+  third revision is closed. The power bench gives 0.934 mW at tt, inside the revised plan's
   supply table (779 uA, 0.935 mW) and the 0.95 mW row (0.9345 mW before this revision).
 
 Third revision: bias current and offset loop
@@ -701,8 +709,8 @@ Crossings
 
 Fourth revision
   ``make crossings`` on the circuits of commit 508301f (tail units and common-mode references sized for matching,
-  law units at four times the area, since taken back, the wider ladder step; extracted core with the schematic vga_ctrl, vga_dcoc
-  and vga_bias, no mismatch) ran the same benches at the same crossings. Every row holds at every crossing. The
+  law units at four times the area, since taken back, the wider ladder step; extracted core with the schematic
+  vga_ctrl, vga_dcoc and vga_bias, no mismatch) ran the same benches at the same crossings. Every row holds at every crossing. The
   hd3_mid bench now sets the drive again from the transient's own swing when that is more than 5% off 300 mVpp,
   because at mid gain, with the input common mode 30 mV off vcmo, the large-signal gain parted from the AC gain by
   about 1 dB, and the records came out at 260 and 337 mVpp. The tt_cm columns for mid-gain HD3 are from a rerun of
