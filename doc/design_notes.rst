@@ -13,11 +13,11 @@ Fourth revision: gain law under mismatch
 
 Mismatch by group
   ``make mismatch-groups`` runs the chain's gain at vctrl 0.2, 0.6 and 1.0 V in 10 samples at tt on the schematic,
-  with mismatch on in one group of devices at a time (scripts/mismatch_groups.py writes a copy of the circuits
-  with ``mm_ok=0`` on every kit device outside the group, and a renamed copy of the replica stage). A device with
+  with mismatch on in one group of devices at a time (scripts/mismatch_groups.py writes a copy of the circuits with
+  ``mm_ok=0`` on every kit device outside the group, and a renamed copy of the replica stage). A device with
   ``mm_ok=0`` takes no draw, so the other devices' draws shift between groups, and only the sigmas compare. The
-  table gives the sigma of the chain's gain in dB before this revision (the circuits of f533e2f) and after it
-  (the law's units as before, see Law settling with larger units).
+  table gives the sigma of the chain's gain in dB before this revision (the circuits of f533e2f) and after it (the
+  law's units as before, see Law settling with larger units).
 
   .. list-table:: Sigma of the chain's gain in dB, 10 samples at tt, schematic (make mismatch-groups)
      :header-rows: 1
@@ -52,24 +52,26 @@ Mismatch by group
 
   The replica's auxiliary group fell from 0.30 to 0.21 dB at vctrl 0.2 V with its tail units at four times the
   area, against a 0.15 dB target; its pair and degeneration resistor are unchanged, and the group was not split
-  further. The replica's pair now carries most of the spread at the top and at mid gain. Its offset (about 1.1 mV sigma)
-  stands against 32 mV of replica input at the top, and the pair's area is fixed by its Vgs (case H2 of the design
-  review), so only a chopped or trimmed replica removes it.
+  further. The replica's pair now carries most of the spread at the top and at mid gain. Its offset (about 1.1 mV
+  sigma) stands against 32 mV of replica input at the top, and the pair's area is fixed by its Vgs (case H2 of the
+  design review), so only a chopped or trimmed replica removes it.
 
 Tail units
-  A unit copy against its diode at 12.5 uA and Vds 0.3 V spreads 3.85% (sigma, 30 samples at tt) with the W 4 um,
-  L 1 um unit and 0.84% with W 16 um, L 4 um in two fingers, which has the same gm/ID (12.5 against 12.3) and
-  Vdsat (0.16 V at tt, 0.14 V at slow_cold, 0.19 V at fast_hot) and so the same tail Vds budget. Every tail,
-  the vbn diode and the vcmi replica's tail use it, and the auxiliary tails and every vbna copy use W 8 um, L 4 um
-  in two fingers. A device of another length on these diodes carries another current. The old ladder sink
-  (W 1 um, L 2 um on the W 4 um, L 1 um diode) carried 1.86 uA instead of an eighth of the unit, 1.56 uA. The new
-  sink is four fingers of the tail unit in series and carries 1.56 uA. The vga_bias block bench prints each tail,
-  the ladder sink and each copy against its diode: 0.98 to 1.03 for the stage tails and the ladder sink and 0.99
-  to 1.05 for the auxiliary tails over the three corners. The vcmi replica's tail sits at the stage source
-  voltage, not at the bench's 0.3 V, and reads 0.99 to 1.08.
+  A unit copy against its diode at 12.5 uA and Vds 0.3 V spreads 3.85% (sigma, 30 samples at tt) with the W 4 um, L
+  1 um unit and 0.84% with W 16 um, L 4 um in two fingers, which has the same gm/ID (12.5 against 12.3) and Vdsat
+  (0.16 V at tt, 0.14 V at slow_cold, 0.19 V at fast_hot) and so the same tail Vds budget. These figures come from
+  a deck of bare units with ideal diode currents through signoff sim on the schematic, outside the tree. Every
+  tail, the vbn diode and the vcmi replica's tail use the new unit, and the auxiliary tails and every vbna copy use
+  W 8 um, L 4 um in two fingers. A device of another length on these diodes carries another current. The old ladder
+  sink (W 1 um, L 2 um on the W 4 um, L 1 um diode) carried 1.86 uA instead of an eighth of the unit, 1.56 uA. The
+  new sink is four fingers of the tail unit in series and carries 1.56 uA. The vga_bias block bench prints each
+  tail, the ladder sink and each copy against its diode: 0.98 to 1.03 for the stage tails and the ladder sink and
+  0.99 to 1.05 for the auxiliary tails over the three corners. The vcmi replica's tail sits at the stage source
+  voltage, not at the bench's 0.3 V, and reads 0.99 to 1.08. A unit on vbn carries 11.59 uA at tt against 11.44 uA
+  before (bias block bench in this tree and in f533e2f).
 
   The replica's split tails fell from 1.08 to 0.35 dB at vctrl 0.2 V (0.33 dB in 30 samples), against the
-  0.3 dB that a fourfold smaller unit sigma gave by scaling. The next step would be stronger inversion, and the
+  0.27 dB that a fourfold smaller unit sigma gives by scaling. The next step would be stronger inversion, and the
   tails' Vds of 0.26 V at slow_cold (hd3 bench, 0.12 V budget at the signal peak over a Vdsat of 0.14 V) leaves no
   room for it. The core bench made its own vbn and vbna diodes from the old units, and with the new tails its gain
   at slow_cold was -57 dB. Its diodes are now the new units.
@@ -77,11 +79,13 @@ Tail units
 vcmo buffer
   The vcmi replica's tail and auxiliary units are the new units. The vcmo buffer's pair and PMOS mirror were first
   made sixteen times larger (W 16 um, L 4 um and W 8 um, L 4 um, output device W 32 um, L 4 um), and the buffer
-  loop's phase margin fell from 62.2, 64.1 and 60.8 degrees to 45.0 degrees at tt (loop bench at the cmb probe,
-  schematic core). The mirror's pole had moved under the crossover. With the pair at W 8 um, L 2 um and the
-  mirror at W 4 um, L 2 um (four times the first cut's area) and the zero resistor at 20 kohm, the margin is 69.8,
-  73.0 and 66.2 degrees at tt, slow_cold and fast_hot (loop bench, extracted core, CI run of 6de0291). The vga_bias group reads 0.30 dB at vctrl 0.6 V (1.11 dB
-  before), inside the 0.35 dB target.
+  loop's phase margin fell from 62.2, 64.1 and 60.8 degrees at tt, slow_cold and fast_hot to 45.0 degrees at tt
+  (loop bench at the cmb probe, schematic core). Taking the mirror and output device alone back to W 4 um, L 2 um
+  and W 16 um, L 2 um gave 59.0 degrees at tt, and a Miller capacitor of twice the area instead gave 51.1 degrees,
+  so the mirror's gate capacitance cost most of the margin. With the pair at W 8 um, L 2 um and the mirror at W 4
+  um, L 2 um (four times the first cut's area) and the zero resistor at 20 kohm, the margin is 69.8, 73.0 and 66.2
+  degrees at tt, slow_cold and fast_hot (loop bench, extracted core, CI run of 6de0291). The vga_bias group reads
+  0.30 dB at vctrl 0.6 V (1.11 dB before), inside the 0.35 dB target.
 
 Law devices
   Finer groups inside vga_law (10 samples at tt, before this revision) put its spread in the NMOS reference and
@@ -130,11 +134,11 @@ Ladder step and mid-gain HD3
        - -3.30 dB
 
   The ladder is now 3120 um a step (43.7 kohm, 12 segments of 260 um in the layout). With the extracted core the
-  mid-gain HD3 is -44.6, -42.4 and -50.2 dBc at tt, slow_cold and fast_hot in the CI run of 6de0291, against
-  -41.7, -39.1 and -45.9 dBc in the CI run of 07c6967. The cost is at the bottom of the law at tt, which now lies 1.9 dB over the
-  floor, near the range in which segment a conducts in weak inversion (see Law bottom against the floor): HD3 at
-  vctrl 0.2 V is -43.2 dBc at tt (-51.2 dBc in the CI run of 07c6967), and -53.7 and -51.8 dBc at slow_cold and
-  fast_hot (CI run of 6de0291).
+  mid-gain HD3 is -44.6, -42.4 and -50.2 dBc at tt, slow_cold and fast_hot in the CI run of 6de0291, against -41.7,
+  -39.1 and -45.9 dBc in the CI run of 07c6967. The cost is at the bottom of the law at tt, which now lies 1.9 dB
+  over the floor, near the range in which segment a conducts in weak inversion (see Law bottom against the floor):
+  HD3 at vctrl 0.2 V is -43.2 dBc at tt (-51.2 dBc in the CI run of 07c6967), and -53.7 and -51.8 dBc at slow_cold
+  and fast_hot (CI run of 6de0291).
 
 Mismatch rows
   In the CI run of 6de0291 (30 samples at tt, extracted core) the worst dB-linearity error is 0.94 dB, so
@@ -142,6 +146,13 @@ Mismatch rows
   40 dB, 38.09 dB before) and the worst maximum gain 37.75 dB (2 of 30 under 38 dB, 37.05 dB before). Both stay
   pending as out of reach: the replica's pair gives 1.20 dB of the chain's sigma at the top, and only a chopped or
   trimmed replica removes it. The records of the three attempts are in doc/attempts.
+
+Temperature ends
+  At tt with ``--at temp=-20,85`` (signoff sim on the tree of e574810, extracted core) the loops' smallest margin
+  is 63.2 and 64.1 degrees at -20 and 85 C (vcmo buffer 73.2 and 65.9), start-up takes 3.10 to 3.48 ms, and the
+  transient gain at vctrl 1.0 V is 40.7 and 38.6 dB and the transient span 41.9 and 40.1 dB, 0.6 and 0.1 dB inside
+  the function rows at 85 C. Gain, HD3 and the offset benches at the temperature ends are in the crossings table
+  below.
 
 Servo operating point and power
   With this revision's circuits the loop bench at slow_cold reaches every operating point without the transient
@@ -408,10 +419,10 @@ Input-referred noise (open)
   at the output, RD 18 nV/rtHz), so the models are not silent.
 
 Power against the plan's budget
-  The power bench gives 0.935 mW at tt (sign-off run of commit 3677c75) against the first plan's 0.90 mW: the replica
-  stage (about 175 uA), the law block (29 uA), the four gate ladders (about 19 uA) and the 24 uA auxiliary tails
-  in four stages. The specification's 0.95 mW row is met; the plan's remedy (tails at 70 uA a side, RL scaled) is
-  not built.
+  The power bench gives 0.935 mW at tt (sign-off run of commit 3677c75) against the first plan's 0.90 mW: the
+  replica stage (about 175 uA), the law block (29 uA), the four gate ladders (about 19 uA) and the 24 uA auxiliary
+  tails in four stages. The specification's 0.95 mW row is met; the plan's remedy (tails at 70 uA a side, RL
+  scaled) is not built.
 
 Second revision: benches
 ------------------------
@@ -710,12 +721,12 @@ Crossings
 Fourth revision
   ``make crossings`` on the circuits of commit 508301f (tail units and common-mode references sized for matching,
   law units at four times the area, since taken back, the wider ladder step; extracted core with the schematic
-  vga_ctrl, vga_dcoc and vga_bias, no mismatch) ran the same benches at the same crossings. Every row holds at every crossing. The
-  hd3_mid bench now sets the drive again from the transient's own swing when that is more than 5% off 300 mVpp,
-  because at mid gain, with the input common mode 30 mV off vcmo, the large-signal gain parted from the AC gain by
-  about 1 dB, and the records came out at 260 and 337 mVpp. The tt_cm columns for mid-gain HD3 are from a rerun of
-  that bench with the change. The pair's smallest Vds at ff, 85 C, 1.08 V is 0.096 V, under the plan's 0.10 V
-  budget (0.091 V in the third revision), while HD3 there is -50.2 dBc at minimum gain.
+  vga_ctrl, vga_dcoc and vga_bias, no mismatch) ran the same benches at the same crossings. Every row holds at
+  every crossing. The hd3_mid bench now sets the drive again from the transient's own swing when that is more than
+  5% off 300 mVpp, because at mid gain, with the input common mode 30 mV off vcmo, the large-signal gain parted
+  from the AC gain by about 1 dB, and the records came out at 260 and 337 mVpp. The tt_cm columns for mid-gain HD3
+  are from a rerun of that bench with the change. The pair's smallest Vds at ff, 85 C, 1.08 V is 0.096 V, under the
+  plan's 0.10 V budget (0.091 V in the third revision), while HD3 there is -50.2 dBc at minimum gain.
 
 .. list-table::
    :header-rows: 1

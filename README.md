@@ -82,7 +82,7 @@ error, bandwidth 20.7 to 25.2 MHz, a high-pass corner of 2.0 to 2.2 kHz and a wo
 samples. The law also holds at the temperature ends at typical process and at every crossing of the
 specification's ranges (design notes, Crossings). The tail units, their diodes and every copy are one unit sized
 for matching, and the vcmo references are resized, which brings the sigma of the chain's gain to 0.89, 0.77 and
-0.90 dB at vctrl 0.2, 0.6 and 1.0 V (`make mismatch-groups`) and meets the dB-linearity row in every mismatch
+0.90 dB at vctrl 0.2, 0.6 and 1.0 V (`make mismatch-groups`, schematic) and meets the dB-linearity row in every mismatch
 sample (0.94 dB). A wider gate-ladder step brings the mid-gain HD3 to -42.4 dBc or better. The Verilog-A model
 (models/vga.va) agrees with the whole VGA within 0.56 dB at every corner. The rows still open are the span and the
 maximum gain in the worst mismatch samples (39.67 and 37.75 dB), which the replica pair's own offset sets. They are
@@ -114,15 +114,15 @@ Departures from the plan:
 | Plan | Built | Reason |
 |---|---|---|
 | Law from -0.5 to 40.5 dB | R_B / R_A of 2.2 a stage, about -1.4 to 40 dB at tt | the chain's ceiling at fast_hot is about 40 dB, because the pair's Vds equals its Vgs (design review, case B3) |
-| Segments turn on by their W R products on one gate | segments on a gate ladder above vg, one step (about 3.5 n UT, 120 mV at tt) apart, bare MD on vg | in weak inversion every segment's conductance scales with its W/L at any gate voltage (case B2); steps of about 2.5 n UT left HD3 at mid gain at -39.1 dBc at slow_cold, where segment a conducts in weak inversion while segment 0 saturates |
+| Segments turn on by their W R products on one gate | segments on a gate ladder above vg, one step (about 3.5 n UT, 120 mV at tt) apart, bare MD on vg | in weak inversion every segment's conductance scales with its W/L at any gate voltage (case B2); steps of about 2.5 n UT left HD3 at mid gain at -39.1 dBc at slow_cold (extracted core, CI run of 07c6967), where segment a conducts in weak inversion while segment 0 saturates |
 | Strings centred on vcmi | both strings centred on the pin vcmo | the replica then sees the mixer's own common mode, as stage 1 does, and the vcmo buffer takes the strings' source-sink mismatch |
 | vcref from a replica OTA | vcref from vcmi, the stages' output common mode, through an RC low-pass that draws no current | the OTA's balance point sat 0.33 V above the auxiliary pair's range at fast_hot, so one polarity of mixer offset was never cancelled (case B4); the low-pass keeps the bias servos' noise off the auxiliary pairs (case F3) |
 | Auxiliary tails 16 to 24 uA with the degeneration raised | 24 uA, 16 kohm | 11 uA of correction within about 0.18 V of vc |
 | Five-transistor OTA at 2.5 nA | symmetric OTA with an improved-Wilson NMOS mirror, 1.7 to 3.6 nA | the five-transistor OTA's output stopped 0.14 V under vcref at fast_hot (case F2); a simple NMOS mirror's diode sits in the linear region at nA currents |
 | Bias current from an ideal source | a V/R current in every bench | with a constant current the law's scale follows rsil's temperature coefficient (case F1) |
 | Reference diode W 4 um, L 2 um | W 16 um, L 8 um | its mismatch against the law's copy set a 2.4 dB sigma on the span |
-| vcmo buffer's pair and mirror resized for matching | four times the first cut's area, 20 kohm zero resistor | at sixteen times the mirror's pole left the buffer loop 45 degrees of margin; the vga_bias term is 0.30 dB at mid gain against the 0.35 dB target |
-| vga_law's devices that set N / D at four times the area | unchanged, W 2 um, L 40 um | at four times the area the law's copies settled too slowly for the transient gain row at fast_hot (36.9 dB against 38 dB) |
+| vcmo buffer's pair and mirror resized for matching | four times the first cut's area, 20 kohm zero resistor | at sixteen times the mirror's gate capacitance left the buffer loop 45 degrees of margin at tt (loop bench, schematic); the vga_bias term is 0.30 dB at mid gain against the 0.35 dB target (make mismatch-groups, schematic) |
+| vga_law's devices that set N / D at four times the area | unchanged, W 2 um, L 40 um | at four times the area the law's copies settled too slowly for the transient gain row at fast_hot (36.9 dB against 38 dB, extracted core, CI run of f73c39f) |
 | 20 pF at 4,300 um2 | 4,800 um2, 19 pF | the thick-oxide gate reaches 68 to 93% of its oxide capacitance at vcref |
 | one RD and MD per stage | four vga_degen quarters per stage | one quarter is the layout's matching unit |
 
