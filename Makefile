@@ -58,7 +58,7 @@ law: $(STAMP)
 	$(PYTHON) scripts/law_sweep.py
 
 # block benches at the three corners: the chain's ceiling and floor, HD3 against forced vg, the law, the servo
-BLOCKS := chain hd3_vg law servo
+BLOCKS := chain hd3_vg law servo servo_cal trim
 blocks: $(STAMP)
 	@mkdir -p build/blocks
 	@for bench in $(BLOCKS); do for corner in tt slow_cold fast_hot; do \
@@ -78,6 +78,7 @@ mismatch-groups: $(STAMP)
 CROSSINGS := ss_hot_low_rwcs ff_hot_low ss_cold_low_pbcs ff_hot_high_pwcs tt_cm_low tt_cm_high tt_cold tt_hot
 CROSSING_BENCHES := gain offset offset_mixer hd3 hd3_mid
 JOBS ?= 8
+TRIM_SAMPLES ?= 10
 crossings: $(STAMP)
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
@@ -86,6 +87,12 @@ crossings: $(STAMP)
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
 	  grep -E '^[a-z_0-9]+ [a-z_]+:' build/crossings/$$bench.$$corner.log || tail -3 build/crossings/$$bench.$$corner.log; \
 	done; done
+	@echo "== trim_temperature: trims found at 27 C, law at -20 and 85 C, $(TRIM_SAMPLES) samples at tt"
+	@signoff sim crossings/vga_crossings.toml trim_temperature --corner tt --samples $(TRIM_SAMPLES) \
+	  --out build/crossings/trim_temperature > build/crossings/trim_temperature.log 2>&1 \
+	  || echo "signoff sim trim_temperature exited with $$?, see build/crossings/trim_temperature.log"
+	@grep -hE '^at -?[0-9]+ C' build/crossings/trim_temperature/spec/trim_temperature/*/run.log \
+	  || tail -3 build/crossings/trim_temperature.log
 
 # gain-step recovery on the model: the model bench fits the model at each corner in parallel, then
 # scripts/recovery.py steps vctrl on it and writes its table into doc/design_notes.rst. A missed model row

@@ -1,6 +1,7 @@
 VGA gain against vctrl at 300 kHz, with and without 1 uA drawn from vcmo
 .include ../circuits/vga.spice
 .include fixture.spice
+.include trim_pins.spice
 
 .param cmshift=0
 Vdd vdd 0 {vdd}
@@ -13,11 +14,17 @@ Vsn srcn vcmo dc {cmshift} ac 0.5 180
 Rsp srcp inp 500
 Rsn srcn inn 500
 Icm vcmo 0 0
-Xvga inp inn outp outn vctrl ibias vcmo vdd 0 vga
+Xvga inp inn outp outn vctrl ibias vcmo cal calhi calrst calout ti0 ti1 ti2 ti3 ti4 ti5 ti6 to0 to1 to2 to3 to4
++ to5 to6 vdd 0 vga
 Xload outp outn 0 vga_load
 
 .control
 set num_threads=1
+
+* trims found in calibration, then normal mode at the found codes
+set ctrl = xvga.xctrl
+.include trim_search.inc
+
 set appendwrite
 shell rm -f gain.txt gain_load.txt
 

@@ -13,7 +13,8 @@ Vsp srcp vcmo dc {cmshift} ac 0.5 sin(0 1m 1meg)
 Vsn srcn vcmo dc {cmshift} ac 0.5 180 sin(0 -1m 1meg)
 Rsp srcp inp 500
 Rsn srcn inn 500
-Xvga inp inn outp outn vctrl ibias vcmo vdd 0 vga
+* trims at the middle codes, normal mode
+Xvga inp inn outp outn vctrl ibias vcmo 0 0 0 calout 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd vdd 0 vga
 Xload outp outn 0 vga_load
 
 .control

@@ -15,7 +15,9 @@ Rsn vcmo inn 500
 
 * the top level, each loop opened at a probe
 Xcore inp inn outp outn vg vci vcref vbn vbna vdd 0 vga_core
-Xctrl vctrl vg vgr vio vii vcmo vbn vbna vcref vbgen vdd 0 vga_ctrl
+* trims at the middle codes, normal mode
+Xctrl vctrl vg vgr vio vii vcmo vbn vbna vcref vbgen 0 0 0 calout 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd vdd 0
++ vga_ctrl
 Xdcoc outp outn vc vbota vdd 0 vga_dcoc
 Xbias ibias vbn vbna vbgen vbota vcref vcmo vcmi trs trsi cmb cmbi vdd 0 vga_bias
 Xload outp outn 0 vga_load

@@ -10,7 +10,8 @@ Rctl ctl vctrl 10k noisy=0
 Vin srcp vcmo dc 0 ac 1
 Rsp srcp inp 500 noisy=0
 Rsn vcmo inn 500 noisy=0
-Xvga inp inn outp outn vctrl ibias vcmo vdd 0 vga
+* trims at the middle codes, normal mode
+Xvga inp inn outp outn vctrl ibias vcmo 0 0 0 calout 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd vdd 0 vga
 Xload outp outn 0 vga_load
 
 .control

@@ -9,7 +9,8 @@ Vctl ctl 0 1.0
 Rctl ctl vctrl 10k
 Rsp vcmo inp 500
 Rsn vcmo inn 500
-Xvga inp inn outp outn vctrl ibias vcmo vdd 0 vga
+* trims at the middle codes, normal mode
+Xvga inp inn outp outn vctrl ibias vcmo 0 0 0 calout 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd vdd 0 vga
 Xload outp outn 0 vga_load
 
 .control

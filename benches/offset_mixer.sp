@@ -11,7 +11,8 @@ Vsp srcp vcmo dc 0
 Esn srcn vcmo srcp vcmo -1
 Rsp srcp inp 500
 Rsn srcn inn 500
-Xvga inp inn outp outn vctrl ibias vcmo vdd 0 vga
+* trims at the middle codes, normal mode
+Xvga inp inn outp outn vctrl ibias vcmo 0 0 0 calout 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd vdd 0 vga
 Xload outp outn 0 vga_load
 
 .control

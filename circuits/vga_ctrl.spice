@@ -1,12 +1,20 @@
-* vga_ctrl: Taylor currents N and D, replica stage and gain servo
+* vga_ctrl: Taylor currents N and D, replica stage with its trims, and gain servo
 .include vga_law.spice
+.include vga_trim.spice
 .include vga_servo.spice
 .include vga_stage.spice
 
-.subckt vga_ctrl vctrl vg vgr vio vii vcm vbn vbna vcref vbgen vdd vss
+.subckt vga_ctrl vctrl vg vgr vio vii vcm vbn vbna vcref vbgen cal calhi calrst calout ti0 ti1 ti2 ti3 ti4 ti5
++ ti6 to0 to1 to2 to3 to4 to5 to6 vdd vss
 
 * Taylor currents
-Xlaw vctrl refp refn rip rin vbgen vio vii vdd vss vga_law
+Xlaw vctrl np nn dp dn vbgen vio vii vdd vss vga_law
+
+* trims and calibration switches
+* In calibration N and D return to vcm instead of the strings, so the replica's input is the input trim alone
+* and the reference is zero.
+Xtrim ti0 ti1 ti2 ti3 ti4 ti5 ti6 to0 to1 to2 to3 to4 to5 to6 cal rip rin gp gn dp dn np nn refp refn vcm vcref
++ tcp tcn vbgen vdd vss vga_trim
 
 * replica input string, D through R_A = 2 x 10 units centred on the mixer common mode
 * The strings share one rppd unit, so R_B / R_A is a ratio of counts: 2.2 a stage puts the chain law near
@@ -78,11 +86,11 @@ XRB42 rb41 rb42 vss rppd w=1u l=6u b=0
 XRB43 rb42 rb43 vss rppd w=1u l=6u b=0
 XRB44 rb43 refn vss rppd w=1u l=6u b=0
 
-* replica, unloaded, both auxiliary gates on vcref
-Xrep rip rin rop ron vgr vcref vcref vbn vbna vdd vss vga_stage
+* replica, unloaded, gates through the input trim, auxiliary gates on the output trim
+Xrep gp gn rop ron vgr tcp tcn vbn vbna vdd vss vga_stage
 
 * servo, replica outp against the upper end of the reference string, outn against the lower end
-Xservo refp rop ron refn vg vbgen vdd vss vga_servo
+Xservo refp rop ron refn vg vbgen vbn cal calhi calrst calout vdd vss vga_servo
 
 * wire (with the replica's own output wiring, 5 fF a side: vga_stage carries no wire loads, since the
 * signal stages' wiring comes from the drawn core's extraction)

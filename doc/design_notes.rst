@@ -3,10 +3,78 @@ Design notes
 
 Each design failure met while the VGA was built, with its cause and the fix. Figures are from ngspice runs of the
 schematic through ``signoff sim``, either of the sign-off benches or of the block benches in ``benches/blocks``
-(``signoff sim benches/blocks/blocks.toml BENCH``), at the corner named. The fourth revision (the gain law under
-mismatch) comes first, then the third (V/R bias current, symmetric offset OTA, filtered vcref), the second (gain
-servo on a replica stage) and the first cut. In the third and fourth revisions' notes the sign-off benches ran on
+(``signoff sim benches/blocks/blocks.toml BENCH``), at the corner named. The fifth revision (the replica trims)
+comes first, then the fourth (the gain law under mismatch), the third (V/R bias current, symmetric offset OTA,
+filtered vcref), the second (gain servo on a replica stage) and the first cut. In the third and fourth revisions' notes the sign-off benches ran on
 the extracted core with the schematic vga_ctrl, vga_dcoc and vga_bias, and the block benches on the schematic.
+
+Fifth revision: replica trims
+-----------------------------
+
+Trim DAC unit
+  The unit current of both trims (3.9 nA) comes from sixteen copies of the W 16 um, L 8 um reference diode in
+  series on vbgen (0.625 uA) into a PMOS diode of 160 push-unit fingers. Eight W 4 um, L 2 um devices in series on
+  vbgen, the stack that vga_servo's tails use, carried 0.56, 0.41 and 0.72 uA at tt, slow_cold and fast_hot
+  instead of 1.25 uA (a scratch deck of the stack alone on the reference diode, through signoff sim on the
+  schematic, outside the tree): only devices of the diode's own geometry keep their ratio at these densities. The
+  servo's comments now give the measured tail current.
+
+Pull units and DIBL
+  The pull side of each DAC copies the push units through a diode stack. With a single cascode whose drain sat
+  near the string, the pull units ran 3.5% above the push units at fast_hot through DIBL, and the difference
+  entered the R_A string. A second cascode holds the pull units at the diode's drain voltage; the net current into
+  rip and rin is then 0.4 to 1.6 nA over codes and corners, and into vcref 0.1 to 1.4 nA (trim block bench). With
+  equal minimum steering switches their gate leakage made the 63 to 64 step 1.4% too large at fast_hot, so the
+  switches scale with the bit's weight.
+
+Calibration switches
+  A W 4 um PMOS alone as the law's series switch dropped 383 mV at 5 uA with refn at 0.60 V at slow_cold. The
+  switches are transmission gates (PMOS W 8 um, NMOS W 4 um): 3.6, 19.0 and 1.8 mV at 5 uA at tt, slow_cold and
+  fast_hot (trim block bench).
+
+T1 range
+  Sign and six bits at an LSB of at most 0.1 mV give at most 63 LSB a side. With the LSB at 0.095 to 0.099 mV
+  over the corners and temperature ends the range is 6.03 to 6.30 mV, not the 7 mV of the plan. The LSB was kept,
+  and signoff/pending lists the range.
+
+Half an LSB in calibration
+  A successive approximation stops on the last code at which calout is high, so it leaves the replica's output
+  difference up to one LSB under calout's threshold. At tt the first ctrl_trim run found the output code 0.93 LSB
+  under the threshold, which with the threshold 0.11 LSB from the servo's operating balance left 1.05 LSB against
+  the 1 LSB row. Each DAC now has a half unit that sits on the pos side in operation and on the neg side in
+  calibration, so calibration sees every code half an LSB lower than operation does (-0.502 LSB for both trims
+  at tt, trim block bench), and the found code lies within half an LSB of the threshold in operation.
+
+Servo in calibration
+  In calibration the servo's output stage node (drive) is cut from vg by a transmission gate, vg is held at a
+  rail, and the output stage sinks the pull-up and a dummy of four ladder sources, so XM6 carries its operating
+  current (11.30 uA of ladders against 11.37 uA of dummy at tt, servo_cal block bench). The calibration threshold
+  then lies 0.011, 0.010 and 0.032 mV from the operating balance at the servo's input at tt, slow_cold and
+  fast_hot (servo_cal, against 0.08 to 0.41 mV in the review's case J1). The output switch drops 17.4 mV at 26 uA
+  with vg at mid-rail at slow_cold, where both halves are near threshold; the drop lies inside the loop.
+
+Decision after a large step
+  With vg held and the Miller capacitor open, a settled input of 0.1 mV decides in 0.64 us at slow_cold (servo_cal).
+  After a decision at 10 mV of the other sign, a 2 us reset was not enough at any corner: the first stage's mirror
+  (XNA and XNB, 10.2 pF of gate each, XNA at 1.63 uS) has a time constant of 12.5 us at slow_cold and remembers the
+  previous input. A super-diode buffer on the mirror was tried and failed, since its loop has a second pole near
+  60 kHz from XNA itself. A 60 us reset gives the right decision at the three corners, so the controller holds
+  calrst for 60 us after every change of a code or of calhi, and the calibration_decision row is measured so.
+
+Operating points
+  Every operating point of the whole VGA starts from 0 V, and the direct Newton iteration goes to NaN within its
+  100 iterations: the kit's PSP103 and r3_cmc models have no limiting of the voltage steps (a single PMOS diode fed
+  10 uA from 0 V does the same, and converges with 1 uA or a nodeset). Dynamic gmin stepping then does the work,
+  1616 iterations and 9.3 s an operating point at tt with the extracted core, 81% of it in device evaluation
+  (ngspice's own counters on a copy of a gain_mismatch run). ngspice clears the previous solution at every op, ac or
+  dc command, so an alter between them is not what costs. Nodesets of the 54 nodes outside the core brought one
+  operating point to 27 iterations and 1.7 s, but values from one vctrl failed 0.15 V away and values from tt failed
+  at slow_cold. Within one DC sweep each point starts from the last, 30 ms a point over vctrl; a sweep of the trim
+  code in calibration, tried as the search, went through dynamic gmin stepping again and again (18 times in
+  the first ten minutes of the ctrl_trim deck at tt, within its first sweep of 128 codes), so the benches search by operating points on a plane instead
+  (about ten a search). KLU made a whole gain_mismatch run 15% faster but breaks .noise, and KLU with a larger gmin
+  factor gave a wrong operating point at slow_cold (1.9 dB instead of 40.6 dB, through the silent transient
+  fallback). rshunt stays: without it one operating point took 4635 iterations and 91 s and landed elsewhere.
 
 Fourth revision: gain law under mismatch
 ----------------------------------------

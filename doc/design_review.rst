@@ -422,3 +422,87 @@ extracted core with the schematic vga_ctrl, vga_dcoc and vga_bias, and the desig
      - minor
      - None needed; the plan says +0.25 V.
      - offset_mixer printing vc - vcref for either sign and the largest offset of each sign that is cancelled
+
+Fifth round: the fourth revision
+--------------------------------
+
+The third revision was built, drawn and signed off, and held at the temperature ends and the crossings; only the
+span and the maximum gain in the worst mismatch samples stayed open. The fourth revision of the plan goes past the
+specification in steps: a trim of the replica's offsets, then an I/Q pair with a cross-coupled tuning loop, then a
+fourth stage for 60 dB. A fresh reader of the plan, the circuits as built and the reference thesis's chapter on the
+I/Q tuning loop worked the cases by hand, in equation-level Python, with single-device runs of the input pair and
+with DC sweeps and transients of vga_servo alone. The trim is built in this revision; the I/Q pair and the 60 dB
+mode are not, and their cases are covered by the revisions that build them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - The servo reused unchanged as the calibration comparator took 1.64 ms for a 1 LSB step. Its balance with no
+       ladder current in its output stage differs from its balance in operation by 0.08 to 0.41 mV at the
+       replica's input.
+     - serious
+     - In calibration the servo's output stage is cut from vg and held at its operating current by a dummy of the
+       four gate ladders, its Miller capacitor is open, and the output stage decides as a comparator after a reset
+       (calrst) that diode-connects it at its trip point; calout is buffered from it. The first stage's mirror
+       remembers a large previous input for tens of microseconds, so the reset lasts 60 us after a code change.
+     - blocks/ctrl_decision (calibration_decision row at slow_cold); blocks/ctrl_trim (threshold against the
+       operating balance, trim_block_residual row); servo_cal block bench
+   * - J2
+     - A product term of the two channels' offsets can't speed up the second channel once the first has settled.
+     - serious
+     - Each channel's own loop with a cross-coupled bandwidth boost instead of the multiplier.
+     - the I/Q pair's acquisition bench, in the revision that builds it (not built yet)
+   * - J3
+     - 60 dB from four stages of 15.25 dB leaves stage 1's pair without Vds at the minimum-gain peak.
+     - serious
+     - The 60 dB mode gets its own revision; the extra 20 dB must come at the top.
+     - the 60 dB mode's revision (not built)
+   * - J4
+     - A 60 dB span in every sample of 30 needs its mean 2.5 sigma over 60 dB.
+     - serious
+     - Budgeted in the 60 dB mode's revision.
+     - the 60 dB mode's revision (not built)
+   * - J5
+     - A seven-step search in every sample and at every corner, with the I/Q and 60 dB configurations, takes CI
+       to 100 to 120 minutes.
+     - serious
+     - The benches solve the search on a plane read at three code pairs a phase and confirm calout at the found
+       codes and their neighbours, about ten operating points a search instead of 28 decisions. The cause of the
+       operating points' cost was measured (design notes, Operating points).
+     - the CI run's time and the per-bench times in the design notes
+   * - J6
+     - One more decibel of law at the bottom takes the pair's Vds at the minimum-gain peak to 0.082 V at ff, 85 C,
+       1.08 V.
+     - moderate
+     - The law is not widened; the trim carries the span.
+     - hd3 and hd3_mid at the crossings (make crossings)
+   * - J7
+     - A trim DAC developing its voltage in rppd from a V/R_rsil unit moves 15% between 27 and 85 C.
+     - moderate
+     - Both trims develop their voltage across rsil from a copy of the V/R reference. T1's LSB is 0.0962, 0.0970
+       and 0.0983 mV at tt and -20, 27 and 85 C (trim block bench).
+     - trim block bench at the temperature ends; trim_temperature in make crossings (search at 27 C, law at -20
+       and 85 C)
+   * - J8
+     - A fourth stage multiplies the offset loop's corner-times-start-up product by 4.6.
+     - moderate
+     - The boost of the I/Q revision.
+     - the 60 dB mode's revision (not built)
+   * - J9
+     - Power with a fourth stage is 1.148 mW.
+     - moderate
+     - Recounted in the plan.
+     - the 60 dB mode's revision (not built)
+   * - J10
+     - The shared servo of the I/Q pair carries seven ladders, 21.7 uA at tt and 25.5 uA at fast_hot.
+     - minor
+     - The servo's output switch is sized for 26 uA (17 mV of drop at mid-rail at slow_cold, servo_cal bench), and
+       its calibration dummy copies four ladders, so the I/Q revision must add three.
+     - the I/Q gain bench, in the revision that builds it (not built yet)

@@ -40,7 +40,12 @@ PLOTS = {
     "response": "datasheet_response.png",
     "hd3": "datasheet_hd3.png",
     "offset": "datasheet_offset.png",
+    "trim": "datasheet_trim.png",
 }
+
+# what the gain_mismatch bench prints of its trim search in each sample
+TRIM_FIGURES = ("trim_code_in", "trim_code_out", "trim_residual_in_lsb", "trim_residual_out_lsb")
+TRIM_POINTS = (0.2, 0.6, 1.0)
 
 
 class DatasheetError(Exception):
@@ -250,6 +255,76 @@ def read_offsets(folder):
     return np.array(found)
 
 
+def read_trim(folder):
+    """Each mismatch sample's gain at the middle codes (three points), after the search (every point), and
+    the search's codes and residuals."""
+    samples = []
+    for path in sample_folders(folder / "spec" / "gain_mismatch"):
+        _, (before_vctrl, before_db) = measure.read_table(path / "gain_untrimmed.txt", 2)
+        _, (after_vctrl, after_db) = measure.read_table(path / "gain.txt", 2)
+        found = printed(path / "run.log", "|".join(TRIM_FIGURES))
+        missing = [name for name in TRIM_FIGURES if name not in found]
+        if missing:
+            raise DatasheetError(f"{path / 'run.log'} prints no {', '.join(missing)}")
+        points = {}
+        for vctrl in TRIM_POINTS:
+            before = np.flatnonzero(np.isclose(before_vctrl, vctrl, atol=1e-6))
+            after = np.flatnonzero(np.isclose(after_vctrl, vctrl, atol=1e-6))
+            if len(before) != 1 or len(after) != 1:
+                raise DatasheetError(f"{path}: no single gain point at vctrl {vctrl} V before or after the trim")
+            points[vctrl] = (before_db[before[0]], after_db[after[0]])
+        samples.append({"name": path.name, "points": points, "after": (after_vctrl, after_db), **found})
+    return samples
+
+
+def trim_lines(samples, label):
+    """The calibration section: codes and residuals over the samples, and the law's spread before and after."""
+    count = len(samples)
+
+    def span(values):
+        return f"{min(values):.4g} to {max(values):.4g}"
+
+    def sigma(values):
+        return float(np.std(values, ddof=1)) if len(values) > 1 else math.nan
+
+    codes = [
+        ["Input trim code (ti)", span([s["trim_code_in"] for s in samples])],
+        ["Output trim code (to)", span([s["trim_code_out"] for s in samples])],
+        ["Input trim residual at the top (LSB)", span([s["trim_residual_in_lsb"] for s in samples])],
+        ["Output trim residual at the bottom (LSB)", span([s["trim_residual_out_lsb"] for s in samples])],
+    ]
+    spread = []
+    for vctrl in TRIM_POINTS:
+        before = [s["points"][vctrl][0] for s in samples]
+        after = [s["points"][vctrl][1] for s in samples]
+        spread.append([f"Gain at vctrl {vctrl:g} V", f"{sigma(before):.3g}", f"{sigma(after):.3g}",
+                       f"{min(before):.4g}", f"{min(after):.4g}"])
+    before_span = [s["points"][1.0][0] - s["points"][0.2][0] for s in samples]
+    after_span = [s["points"][1.0][1] - s["points"][0.2][1] for s in samples]
+    spread.append(["Span (1.0 V less 0.2 V)", f"{sigma(before_span):.3g}", f"{sigma(after_span):.3g}",
+                   f"{min(before_span):.4g}", f"{min(after_span):.4g}"])
+    return [f"From {label}, {count} mismatch samples at tt (gain_mismatch bench). The residual is the replica's "
+            "output difference at the found code, in LSB of the trim that set the null, against zero (calout's "
+            "threshold and the servo's own offset are in it).", "",
+            *list_table(["Figure", "Over the samples"], codes), "",
+            *list_table(["In dB", "Sigma at the middle codes", "Sigma after the trim", "Least at the middle codes",
+                         "Least after the trim"], spread)]
+
+
+def plot_trim(samples, target, label, source):
+    plt, figure, axes = new_plot()
+    for number, sample in enumerate(samples):
+        vctrl, gain_db = sample["after"]
+        axes.plot(vctrl, gain_db, color="C0", linewidth=0.6, alpha=0.7,
+                  label="after the trim" if number == 0 else None)
+        before = [sample["points"][point][0] for point in TRIM_POINTS]
+        axes.plot(TRIM_POINTS, before, linestyle="none", marker="o", markersize=3, color="C3", alpha=0.7,
+                  label="middle codes" if number == 0 else None)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("gain at 300 kHz (dB)")
+    save(plt, figure, axes, f"Law in {len(samples)} samples at tt, {short(source)} ({label})", target)
+
+
 def bench_source(rows, figures, benches):
     """The netlists of the figures of these benches' rows, in words for a caption."""
     netlists = {netlist for row in rows if row.get("figure", "").split(".")[0] in benches
@@ -384,11 +459,13 @@ def main(argv=None):
         response = read_response(vga)
         hd3 = read_hd3(vga)
         offsets = read_offsets(vga)
+        trim = read_trim(vga)
         sources = {
             "gain": bench_source(rows, figures, ["gain", "gain_mismatch"]),
             "response": bench_source(rows, figures, ["ac_max"]),
             "hd3": bench_source(rows, figures, ["hd3", "hd3_mid"]),
             "offset": bench_source(rows, figures, ["offset"]),
+            "trim": bench_source(rows, figures, ["gain_mismatch"]),
         }
 
         samples = len([record for record in gain if "sample" in record[0]])
@@ -398,9 +475,12 @@ def main(argv=None):
             "hd3": "HD3 at 300 mVpp differential output and 1 MHz against vctrl (hd3 and hd3_mid benches).",
             "offset": f"Residual differential output offset at vctrl 1.0 V, no signal, in {len(offsets)} mismatch "
                       "samples at tt (offset bench).",
+            "trim": f"Gain against vctrl in {len(trim)} mismatch samples at tt after the trim search, and at vctrl "
+                    "0.2, 0.6 and 1.0 V at the middle codes (gain_mismatch bench).",
         }
         alts = {"gain": "Gain against vctrl", "response": "Frequency response at maximum gain",
-                "hd3": "HD3 against vctrl", "offset": "Histogram of the output offset"}
+                "hd3": "HD3 against vctrl", "offset": "Histogram of the output offset",
+                "trim": "Gain against vctrl before and after the trim"}
         plots = []
         for name, caption in captions.items():
             source = sources[name][0].upper() + sources[name][1:]
@@ -412,6 +492,7 @@ def main(argv=None):
             "results": [f"From {label}.", "", *list_table(HEADER, table), *notes],
             "plots": plots[:-1],
             "offset loop": loop_figures(rows, figures, vga / "spec", label),
+            "calibration": trim_lines(trim, label),
         }
         document = args.doc / "datasheet.rst"
         text = rewritten(document, sections)
@@ -419,6 +500,7 @@ def main(argv=None):
         report.plot(gain, args.doc / PLOTS["gain"], label, short(sources["gain"]))
         plot_response(response, args.doc / PLOTS["response"], label, sources["response"])
         plot_hd3(hd3, args.doc / PLOTS["hd3"], label, sources["hd3"], row_limit(rows, ["hd3", "hd3_mid"], "max"))
+        plot_trim(trim, args.doc / PLOTS["trim"], label, sources["trim"])
         plot_offset(offsets, args.doc / PLOTS["offset"], label, sources["offset"], row_limit(rows, ["offset"], "max"))
         document.write_text(text)
         print(f"wrote {', '.join(sections)} into {document}")

@@ -13,8 +13,9 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CIRCUITS = ["vga.spice", "vga_core.spice", "vga_ctrl.spice", "vga_law.spice", "vga_servo.spice", "vga_stage.spice",
-            "vga_degen.spice", "vga_dcoc.spice", "vga_ota.spice", "vga_bias.spice"]
+CIRCUITS = sorted(path.name for path in (ROOT / "circuits").glob("*.spice"))
+# the gain deck searches the replica trims first, as the sign-off gain benches do
+TRIM_FILES = ["trim_pins.spice", "trim_codes.inc", "trim_search.inc"]
 CELLS = ["vga_core", "vga_ctrl", "vga_dcoc", "vga_bias"]
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rsil", "rppd", "rhigh"}
 POINTS = ["0p2", "0p6", "1p0"]
@@ -36,6 +37,7 @@ GROUPS = [
     ("replica_aux", "the replica's auxiliary pair and tails", replica(r"XA\d|XRA|XTA\d+")),
     ("replica_ladder", "the replica's gate ladder", replica(r"XLN\d|XLPD|XLP\d|XRL\d")),
     ("stages", "the three signal stages", lambda c, name: c in ("vga_stage", "vga_degen")),
+    ("trim", "vga_trim (the trim DACs and calibration switches)", lambda c, name: c.startswith(("vga_trim", "vga_tdac"))),
 ]
 
 # finer groups, run by name with --groups, to split a group's share further
@@ -109,7 +111,8 @@ def prepare(key, member, out):
     fixture = (ROOT / "benches" / "fixture.spice").read_text()
     # the bench's reference resistor counts as a device of the whole circuit only
     (folder / "fixture.spice").write_text(fixture if key == "every" else mark(fixture, lambda c, name: False))
-    shutil.copy(ROOT / "benches" / "gain_groups.sp", folder / "gain_groups.sp")
+    for name in ["gain_groups.sp"] + TRIM_FILES:
+        shutil.copy(ROOT / "benches" / name, folder / name)
     relative = os.path.relpath(folder, ROOT)
     (folder / "groups.toml").write_text(
         "# written by scripts/mismatch_groups.py\n"
@@ -166,8 +169,8 @@ def main():
 
     print(f"Sigma of the chain's gain in dB, {args.samples} samples at tt, schematic")
     print()
-    print("| Mismatch only in | vctrl 0.2 V | 0.6 V | 1.0 V |")
-    print("|---|---|---|---|")
+    print("| Mismatch only in | vctrl 0.2 V | 0.6 V | 1.0 V | span, sample by sample |")
+    print("|---|---|---|---|---|")
     failed = []
     for key, status, gains in results:
         counts = {len(gains[point]) for point in POINTS}
@@ -176,6 +179,7 @@ def main():
                           f"see {os.path.relpath(folders[key], ROOT)}/sim.log)")
             continue
         cells = " | ".join(f"{sigma(gains[point]):.2f}" for point in POINTS)
+        cells += f" | {sigma([top - bottom for top, bottom in zip(gains['1p0'], gains['0p2'])]):.2f}"
         print(f"| {table[key][0]} | {cells} |")
     if failed:
         print("\nGroups that did not run in full: " + "; ".join(failed))

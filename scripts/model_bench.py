@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -18,6 +19,8 @@ from measure import MeasureError, corners, read_table  # noqa: E402
 ROOT = Path.cwd()
 DECKS = ROOT / "benches" / "model"
 KIT = "ihp-sg13g2"
+# the law decks search the replica trims first, as the gain benches do
+TRIM_FILES = ("trim_pins.spice", "trim_codes.inc", "trim_search.inc")
 FAILED_RUN = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|[Tt]imestep too small|no such vector")
 
 
@@ -111,6 +114,8 @@ def main():
     (folder / "model_cells.spice").write_text(
         f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
         f".include {ROOT / 'benches' / 'fixture.spice'}\n" + top_level())
+    for name in TRIM_FILES:
+        shutil.copyfile(ROOT / "benches" / name, folder / name)
 
     # transistors: the whole VGA in the background, the blocks one after another
     write_deck(folder, "reference")

@@ -145,3 +145,25 @@ def test_script_fails_without_the_markers(run_root):
     assert done.returncode != 0
     assert "has no 'plots' markers" in done.stderr
     assert not list((run_root / "doc").glob("*.png"))
+
+
+# the calibration section
+
+def test_calibration_section_spans_codes_and_spread_over_samples(run_root):
+    result = run_script(run_root)
+    assert result.returncode == 0, result.stderr
+    text = (run_root / "doc" / "datasheet.rst").read_text()
+    section = text.split(".. calibration:")[1].split(".. end of calibration")[0]
+    # codes in either order of the samples, and the least span before (37 - -3 = 40, 41 - 1 = 40) and after
+    assert "51 to 70" in section and "58 to 77" in section
+    assert "-0.4 to -0.1" in section
+    assert "Span (1.0 V less 0.2 V)" in section
+    assert (run_root / "doc" / "datasheet_trim.png").is_file()
+
+
+def test_calibration_needs_the_search_figures(run_root):
+    log = run_root / "build" / "signoff" / "vga" / "spec" / "gain_mismatch" / "tt_sample_2" / "run.log"
+    log.write_text(log.read_text().replace("trim_code_out = 77\n", ""))
+    result = run_script(run_root)
+    assert result.returncode != 0
+    assert "trim_code_out" in result.stderr

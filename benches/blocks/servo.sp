@@ -19,8 +19,9 @@ XREF vbg vbgen vdd 0 vga_iref
 XGEN vbgen vbgen 0 0 sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * inputs at the common mode, inn1 and inp2 fed back from out as from the replica outputs
+* cal, calhi and calrst low: the servo as it runs in operation (servo_cal checks the calibration mode)
 VCM cm 0 {vcm}
-XDUT cm inn1 inp2 cm out vbgen vdda 0 vga_servo
+XDUT cm inn1 inp2 cm out vbgen 0 0 0 0 calout vdda 0 vga_servo
 
 * DC loop through a large inductor, VSH sets where out settles (out = vcm + VSH)
 VSH out outdc 0

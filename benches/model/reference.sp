@@ -1,5 +1,6 @@
 Model bench: the whole VGA's gain against vctrl at 300 kHz and its offset range at maximum gain
 .include model_cells.spice
+.include trim_pins.spice
 
 Vdd vdd 0 {vdd}
 Vbg vbg 0 1.2
@@ -10,11 +11,17 @@ Vsn srcn vcmo dc 0 ac 0.5 180
 Vsp srcp srcn dc 0 ac 1
 Rsp srcp inp 500
 Rsn srcn inn 500
-Xvga inp inn outp outn vctrl ibias vcmo vdd 0 vga
+Xvga inp inn outp outn vctrl ibias vcmo cal calhi calrst calout ti0 ti1 ti2 ti3 ti4 ti5 ti6 to0 to1 to2 to3 to4
++ to5 to6 vdd 0 vga
 Xload outp outn 0 vga_load
 
 .control
 set num_threads=1
+
+* trims found in calibration, then normal mode at the found codes
+set ctrl = xvga.xctrl
+.include trim_search.inc
+
 shell rm -f reference.txt
 set appendwrite
 foreach vset 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0

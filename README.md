@@ -94,20 +94,22 @@ fixes.
 
 | Block | File | Ports |
 |---|---|---|
-| vga | circuits/vga.spice | inp inn outp outn vctrl ibias vcmo vdd vss |
+| vga | circuits/vga.spice | inp inn outp outn vctrl ibias vcmo cal calhi calrst calout ti0..ti6 to0..to6 vdd vss |
 | vga_core | circuits/vga_core.spice | inp inn outp outn vg vc vcref vbn vbna vdd vss |
 | vga_stage | circuits/vga_stage.spice | inp inn outp outn vg vc vcref vbn vbna vdd vss |
 | vga_degen | circuits/vga_degen.spice | a b g0 ga gb gc g vss (one quarter of a stage's degeneration) |
-| vga_ctrl | circuits/vga_ctrl.spice | vctrl vg vgr vio vii vcm vbn vbna vcref vbgen vdd vss |
+| vga_ctrl | circuits/vga_ctrl.spice | vctrl vg vgr vio vii vcm vbn vbna vcref vbgen cal calhi calrst calout ti0..ti6 to0..to6 vdd vss |
 | vga_law | circuits/vga_law.spice | vctrl np nn dp dn vbgen vio vii vdd vss |
-| vga_servo | circuits/vga_servo.spice | inp1 inn1 inp2 inn2 out vbgen vdd vss |
+| vga_trim | circuits/vga_trim.spice | ti0..ti6 to0..to6 cal rip rin gp gn dp dn np nn refp refn vcm vcref tcp tcn vbgen vdd vss |
+| vga_tdac | circuits/vga_tdac.spice | b0..b6 cal pos neg rpos rneg vbgen vdd vss (one signed current-steering trim DAC) |
+| vga_servo | circuits/vga_servo.spice | inp1 inn1 inp2 inn2 out vbgen vbn cal calhi calrst calout vdd vss |
 | vga_dcoc | circuits/vga_dcoc.spice | outp outn vc vbota vdd vss |
 | vga_ota | circuits/vga_ota.spice | inp inn out vbota vdd vss |
 | vga_bias | circuits/vga_bias.spice | ibias vbn vbna vbgen vbota vcref vcmo vcmi trs_out trs_in cmb_out cmb_in vdd vss |
 
 Each feedback loop inside a block has its driven input on a port of its own (vgr, vii, trs_in, cmb_in), tied to the
 driving output at the top level, so that the loop bench can open it with a probe. The sign-off configuration lists
-the leaf blocks vga_core, vga_ctrl, vga_dcoc and vga_bias; vga_ctrl includes vga_law, vga_servo and vga_stage.
+the leaf blocks vga_core, vga_ctrl, vga_dcoc and vga_bias; vga_ctrl includes vga_law, vga_trim, vga_servo and vga_stage.
 
 Departures from the plan:
 
@@ -125,6 +127,42 @@ Departures from the plan:
 | vga_law's devices that set N / D at four times the area | unchanged, W 2 um, L 40 um | at four times the area the law's copies settled too slowly for the transient gain row at fast_hot (36.9 dB against 38 dB, extracted core, CI run of f73c39f) |
 | 20 pF at 4,300 um2 | 4,800 um2, 19 pF | the thick-oxide gate reaches 68 to 93% of its oxide capacitance at vcref |
 | one RD and MD per stage | four vga_degen quarters per stage | one quarter is the layout's matching unit |
+
+## Calibration
+
+The replica's own offsets move vg, and so all three stages at once: in 30 mismatch samples they spread the span
+with a sigma of 0.92 dB (CI run of beee8af, before the trims). Two trims in vga_ctrl null them, and the receiver's
+controller (or the test program, with fuses) finds their codes at power-up.
+
+| Pin | Direction | Function |
+|---|---|---|
+| cal | input | High: calibration mode. The law's currents return to vcm instead of the strings, so the replica's input is the input trim alone and its reference is zero; vg is held at a rail, the servo's output stage keeps its operating current on a dummy of the gate ladders and its Miller capacitor is open |
+| calhi | input | The phase in calibration. High: vg at vdd, near the top of the law; low: vg at vss, near the bottom |
+| calrst | input | High resets the decision stage to its trip point. Hold it high after every change of a code or of calhi |
+| calout | output | High while the servo would raise vg, that is while the replica's output difference is below the servo's threshold. Low whenever cal is low or calrst is high |
+| ti0 to ti6 | input | Input trim T1, offset binary (bit 6 the sign): (code - 63.5) times 0.095 to 0.099 mV across rsil in series with the replica's gates |
+| to0 to to6 | input | Output trim T2, offset binary: (code - 63.5) times 0.42 to 0.44 mV between the replica's auxiliary gates, 0.15 to 0.17 mV at its output |
+
+Every pin is a 1.2 V CMOS level on vdd, and the codes are static in operation. With cal low the circuit is the one
+that meets the rows, at whatever codes were found. Each trim is a current-steering DAC whose unit is a copy of the
+V/R reference and whose resistors are rsil, so its step is a bandgap voltage times a ratio of rsil resistors and
+holds over temperature (case J7 of the design review). Its current returns at the other end of its own resistor,
+so no net current reaches vcref, vcmi or vcmo.
+
+The controller runs four nulls, each a seven-step successive approximation on calout:
+
+1. cal high, calhi high, to at 64: find ti. For each bit from ti6 down to ti0, set the bit, hold calrst high for at
+   least DECISION_RESET, release it, wait DECISION_WAIT and keep the bit if calout is high.
+2. calhi low: find to in the same way, ti held.
+3. Repeat steps 1 and 2 once. At the top the replica's gain is about 4.7 and at the bottom about 0.95, so each pair
+   of nulls leaves about a fifth of the error it started with.
+4. cal low. The servo takes vg back and the law settles as after a step of vctrl.
+
+The benches emulate this sequence in operating points (benches/trim_search.inc): they read the replica's output
+difference at three code pairs in each phase, run the controller's sequence on that plane, and confirm calout at
+the found codes and their neighbours, stepping a code where the plane was off. The gain, gain_mismatch and tran
+benches and the model's law and reference decks search before they measure; every other bench runs at the middle
+codes (64), in normal mode.
 
 ## Bias current
 
@@ -164,10 +202,10 @@ targets, none of them part of CI:
 
 | Target | What it runs |
 |---|---|
-| `make blocks` | the block benches (chain ceiling and floor against forced vg, HD3 against forced vg, the law, the servo) at tt, slow_cold and fast_hot |
+| `make blocks` | the block benches (chain ceiling and floor against forced vg, HD3 against forced vg, the law, the servo, the servo in calibration, the trim DACs) at tt, slow_cold and fast_hot |
 | `make law` | the equation-level sweep of the N / D law (scripts/law_sweep.py) |
 | `make gmid` | gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and the sg13_hv_nmos gate capacitance at the three corners |
-| `make crossings` | the gain, offset, offset_mixer, hd3 and hd3_mid benches once at the crossings of the specification's ranges and at the temperature ends at typical process, JOBS at a time |
+| `make crossings` | the gain, offset, offset_mixer, hd3 and hd3_mid benches once at the crossings of the specification's ranges and at the temperature ends at typical process, JOBS at a time, then trim_temperature (trims found at 27 C, the law at -20 and 85 C) in TRIM_SAMPLES mismatch samples at tt |
 | `make mismatch-groups` | the sigma of the chain's gain at vctrl 0.2, 0.6 and 1.0 V in 10 samples at tt on the schematic, with mismatch on in one group of devices at a time (scripts/mismatch_groups.py), as in the design notes |
 | `make layout` | the core's GDS (layout/vga_core.py) and its extracted netlist (scripts/extract_core.py); `make` and `make test` run it when the script changes |
 | `make gds` | the core's GDS alone (what the layout fault rebuilds) |
