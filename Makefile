@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/vga.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := gain ac_max ac_mixer offset offset_mixer hd3 hd3_mid power noise tran loop startup model
+BENCHES := gain ac_max ac_mixer offset offset_mixer hd3 hd3_mid power noise tran loop startup model ctrl_trim ctrl_decision
 STAMP := build/.python-packages
 
 .PHONY: all test layout gds layout-png datasheet gmid law blocks crossings mismatch-groups recovery clean

@@ -6,6 +6,8 @@
 * Needs the sources of trim_pins.spice and the variable ctrl, vga_ctrl's instance path.
 setplot const
 let logic_high = @vdd[dc]
+let point_error = 0
+let point_calout = 0
 let cal_on = 1
 let code_in = 64
 let code_out = 64
@@ -42,9 +44,8 @@ repeat 6
   let code_out = job_out[job]
   let phase_top = job_top[job]
   .include trim_codes.inc
-  op
-  let job_error[job] = v({$ctrl}.rop) - v({$ctrl}.ron)
-  destroy all
+  .include trim_op.inc
+  let job_error[job] = point_error
   let job = job + 1
 end
 let slope_in_top = (job_error[1] - job_error[0]) / 16
@@ -112,10 +113,9 @@ foreach phase 1 0
         let code_out = walk_code
       end
       .include trim_codes.inc
-      op
-      let walk_low = v(calout) gt logic_high / 2
-      let walk_error = v({$ctrl}.rop) - v({$ctrl}.ron)
-      destroy all
+      .include trim_op.inc
+      let walk_low = point_calout gt logic_high / 2
+      let walk_error = point_error
     end
     if walk_high < 0
       if walk_code >= 127
@@ -127,10 +127,9 @@ foreach phase 1 0
           let code_out = walk_code + 1
         end
         .include trim_codes.inc
-        op
-        let walk_high = v(calout) gt logic_high / 2
-        let walk_next = v({$ctrl}.rop) - v({$ctrl}.ron)
-        destroy all
+        .include trim_op.inc
+        let walk_high = point_calout gt logic_high / 2
+        let walk_next = point_error
       end
     end
     let walk_done = 1

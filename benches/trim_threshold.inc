@@ -63,14 +63,13 @@ repeat 4
         if code_out >= 0
           if code_out <= 127
             .include trim_codes.inc
-            op
-            let vernier_value = v({$ctrl}.rop) - v({$ctrl}.ron)
-            if v(calout) gt logic_high / 2
+            .include trim_op.inc
+            let vernier_value = point_error
+            if point_calout gt logic_high / 2
               let error_low = vernier_value
             else
               let error_high = vernier_value
             end
-            destroy all
             let bisection = bisection + 1
           end
         end

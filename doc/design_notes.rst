@@ -72,9 +72,19 @@ Operating points
   at slow_cold. Within one DC sweep each point starts from the last, 30 ms a point over vctrl; a sweep of the trim
   code in calibration, tried as the search, went through dynamic gmin stepping again and again (18 times in
   the first ten minutes of the ctrl_trim deck at tt, within its first sweep of 128 codes), so the benches search by operating points on a plane instead
-  (about ten a search). KLU made a whole gain_mismatch run 15% faster but breaks .noise, and KLU with a larger gmin
+  (about ten a search, each a cold operating point). KLU made a whole gain_mismatch run 15% faster but breaks .noise, and KLU with a larger gmin
   factor gave a wrong operating point at slow_cold (1.9 dB instead of 40.6 dB, through the silent transient
   fallback). rshunt stays: without it one operating point took 4635 iterations and 91 s and landed elsewhere.
+
+Calibration operating points
+  With the search in the model's reference deck (the whole VGA with the extracted core, at tt), two of its eight
+  operating points in calibration failed dynamic gmin stepping, true gmin stepping and source stepping, and the
+  transient fallback stopped with 'timestep too small' at the node ibias; the same operating points converged in
+  the gain bench's run of the same tree. Reaching each calibration point from an operating point in operation by a
+  DC sweep of cal in 24 steps converged, but the sweep went back to dynamic gmin stepping about three times where
+  the logic switched, about 35 s a point against 9 s (ctrl_trim at tt), so it was not kept. The reference deck
+  runs at the middle codes instead: at a corner the search lands within a code of them (ctrl_trim), and the
+  model's law comes from its law deck (vga_ctrl and vga_bias alone), which searches.
 
 Fourth revision: gain law under mismatch
 ----------------------------------------

@@ -15,7 +15,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CIRCUITS = sorted(path.name for path in (ROOT / "circuits").glob("*.spice"))
 # the gain deck searches the replica trims first, as the sign-off gain benches do
-TRIM_FILES = ["trim_pins.spice", "trim_codes.inc", "trim_search.inc"]
+TRIM_FILES = ["trim_pins.spice", "trim_codes.inc", "trim_op.inc", "trim_search.inc"]
 CELLS = ["vga_core", "vga_ctrl", "vga_dcoc", "vga_bias"]
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rsil", "rppd", "rhigh"}
 POINTS = ["0p2", "0p6", "1p0"]

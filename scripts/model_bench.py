@@ -20,7 +20,7 @@ ROOT = Path.cwd()
 DECKS = ROOT / "benches" / "model"
 KIT = "ihp-sg13g2"
 # the law decks search the replica trims first, as the gain benches do
-TRIM_FILES = ("trim_pins.spice", "trim_codes.inc", "trim_search.inc")
+TRIM_FILES = ("trim_pins.spice", "trim_codes.inc", "trim_op.inc", "trim_search.inc")
 FAILED_RUN = re.compile(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|[Tt]imestep too small|no such vector")
 
 

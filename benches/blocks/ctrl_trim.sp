@@ -43,9 +43,8 @@ let balance_top = balance[1]
 let cal_on = 1
 let phase_top = 1
 .include ../trim_codes.inc
-op
-let calibrated_top = v(xctrl.rop) - v(xctrl.ron)
-destroy all
+.include ../trim_op.inc
+let calibrated_top = point_error
 
 * calout's threshold in each phase
 setplot const

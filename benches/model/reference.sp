@@ -1,6 +1,5 @@
 Model bench: the whole VGA's gain against vctrl at 300 kHz and its offset range at maximum gain
 .include model_cells.spice
-.include trim_pins.spice
 
 Vdd vdd 0 {vdd}
 Vbg vbg 0 1.2
@@ -11,16 +10,13 @@ Vsn srcn vcmo dc 0 ac 0.5 180
 Vsp srcp srcn dc 0 ac 1
 Rsp srcp inp 500
 Rsn srcn inn 500
-Xvga inp inn outp outn vctrl ibias vcmo cal calhi calrst calout ti0 ti1 ti2 ti3 ti4 ti5 ti6 to0 to1 to2 to3 to4
-+ to5 to6 vdd 0 vga
+* trims at the middle codes, normal mode: at a corner the search lands within a code of them, and the model's
+* law comes from the law deck, which searches
+Xvga inp inn outp outn vctrl ibias vcmo 0 0 0 calout 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd vdd 0 vga
 Xload outp outn 0 vga_load
 
 .control
 set num_threads=1
-
-* trims found in calibration, then normal mode at the found codes
-set ctrl = xvga.xctrl
-.include trim_search.inc
 
 shell rm -f reference.txt
 set appendwrite

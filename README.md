@@ -127,6 +127,10 @@ Departures from the plan:
 | vga_law's devices that set N / D at four times the area | unchanged, W 2 um, L 40 um | at four times the area the law's copies settled too slowly for the transient gain row at fast_hot (36.9 dB against 38 dB, extracted core, CI run of f73c39f) |
 | 20 pF at 4,300 um2 | 4,800 um2, 19 pF | the thick-oxide gate reaches 68 to 93% of its oxide capacitance at vcref |
 | one RD and MD per stage | four vga_degen quarters per stage | one quarter is the layout's matching unit |
+| T1 range at least 7 mV either side, LSB at most 0.1 mV | 6.03 to 6.30 mV, LSB 0.095 to 0.099 mV | sign and six bits give 63 LSB a side, so both can't hold; signoff/pending lists the range |
+| calibration pins cal, calhi, calout and the codes | a pin calrst as well | the decision stage is reset at its trip point before each decision, and the controller times that reset |
+| one decision within 5 us | 0.85 us at slow_cold after a 60 us reset | the servo's first-stage mirror remembers a large previous input for tens of microseconds, so the reset after each code change lasts 60 us (design notes, Decision after a large step) |
+| the trims' codes as found | each DAC half an LSB lower in calibration than in operation | a successive approximation stops up to one LSB under calout's threshold; the half LSB centres the found code on it |
 
 ## Calibration
 
@@ -152,7 +156,7 @@ so no net current reaches vcref, vcmi or vcmo.
 The controller runs four nulls, each a seven-step successive approximation on calout:
 
 1. cal high, calhi high, to at 64: find ti. For each bit from ti6 down to ti0, set the bit, hold calrst high for at
-   least DECISION_RESET, release it, wait DECISION_WAIT and keep the bit if calout is high.
+   least 60 us, release it, wait 5 us and keep the bit if calout is high.
 2. calhi low: find to in the same way, ti held.
 3. Repeat steps 1 and 2 once. At the top the replica's gain is about 4.7 and at the bottom about 0.95, so each pair
    of nulls leaves about a fifth of the error it started with.
@@ -161,8 +165,8 @@ The controller runs four nulls, each a seven-step successive approximation on ca
 The benches emulate this sequence in operating points (benches/trim_search.inc): they read the replica's output
 difference at three code pairs in each phase, run the controller's sequence on that plane, and confirm calout at
 the found codes and their neighbours, stepping a code where the plane was off. The gain, gain_mismatch and tran
-benches and the model's law and reference decks search before they measure; every other bench runs at the middle
-codes (64), in normal mode.
+benches and the model's law deck search before they measure; every other bench, the model's reference deck
+included, runs at the middle codes (64), in normal mode.
 
 ## Bias current
 
