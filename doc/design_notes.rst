@@ -37,6 +37,17 @@ T1 range
   over the corners and temperature ends the range is 6.03 to 6.30 mV, not the 7 mV of the plan. The LSB was kept,
   and signoff/pending lists the range.
 
+Trim common mode
+  With every bit's current pushed in at the gate end of its resistor, both outputs of a DAC sat half its full
+  current times R above the string ends: 3.1 mV for T1 and 14 mV for T2 at the middle codes. The replica's sources
+  then sat 2.7 to 4.9 mV above the stages' (gain bench at tt, extracted core, before the fix), so the stages' MDs
+  saw that much more gate drive than the replica's under the same vg, and the dB-linearity error at tt rose from
+  0.18 dB (CI run of 6de0291) to 0.42 dB. The sign bit's 64 units now run the other way, pushed in at the string end and pulled out at
+  the gate end of the other side's resistor, so that bits 0 to 5 and the sign bit cancel on average. The sources
+  now sit 0.1 to 2.3 mV from the replica's and the dB-linearity error is 0.17 dB at tt (gain bench, same tree
+  after the fix). The sign bit's step now differs from the rest by 0.08 LSB at tt (trim block
+  bench).
+
 Half an LSB in calibration
   A successive approximation stops on the last code at which calout is high, so it leaves the replica's output
   difference up to one LSB under calout's threshold. At tt the first ctrl_trim run found the output code 0.93 LSB

@@ -41,7 +41,8 @@ def spiceinit(folder, pdk_root):
     kit_init = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not kit_init.is_file():
         raise BenchError(f"{kit_init}: the kit's .spiceinit is missing")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    # the transient fallback of a failed operating point runs past the offset loop's start-up, as in signoff/vga.toml
+    lines = ["set num_threads=1", "set ng_nomodcheck", "optran 1 1 1 1u 10m 0"]
     for line in kit_init.read_text().splitlines():
         if line.strip().startswith("osdi"):
             path = line.split(None, 1)[1].strip().strip("'\"")
@@ -49,7 +50,7 @@ def spiceinit(folder, pdk_root):
             if not Path(path).is_file():
                 raise BenchError(f"{path}: an OSDI file named by the kit is missing")
             lines.append(f"osdi {path}")
-    if len(lines) == 2:
+    if len(lines) == 3:
         raise BenchError(f"{kit_init} names no OSDI file")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 

@@ -10,7 +10,8 @@ the two currents N = I0 (1 + x + x^2/2) and D = I0 (1 - x + x^2/2), the Taylor s
 replica stage in vga_ctrl gets an input of D R_A, and a servo amplifier drives the degeneration gates vg of the
 replica and of the three signal stages until the replica's output equals N R_B. Every stage then has the gain
 (R_B / R_A) (N / D), a ratio of currents and of one resistor type, whatever the thresholds, the temperature and the
-pair's transconductance do. Each stage's degeneration is an rsil RD in parallel with MOS segments in series with
+pair's transconductance do. The replica's own offsets would move vg, and so every stage, so two trims null them at
+power-up in a calibration mode (see Calibration below). Each stage's degeneration is an rsil RD in parallel with MOS segments in series with
 their own resistors, on a gate ladder above vg, so that at low and middle gains the signal current flows mostly
 through resistors rather than through a weakly inverted MOS. A low-gm symmetric OTA integrating onto a
 thick-oxide MOS capacitor drives an auxiliary pair in each stage and holds the output offset near zero, with range
@@ -23,8 +24,9 @@ reference generator makes from its bandgap voltage across rsil on the same die (
  inn --[500]--+--> |  (pair, RD || segments on a gate ladder, rsil loads, aux)   |     |--> outn (1 pF, 50k)
   mixer CM = vcmo  +----^--------------^-------------^-----------------------------|-----+
                         | vg           | vc, vcref   |                             |
- vctrl -[10k]-> vga_ctrl: vga_law (V-I, N and D) -> strings R_A, R_B -> replica vga_stage
-                          <- vga_servo (differential-difference amplifier) drives vg
+ vctrl -[10k]-> vga_ctrl: vga_law (V-I, N and D) -> strings R_A, R_B -> vga_trim (T1, T2) -> replica vga_stage
+                          <- vga_servo (differential-difference amplifier) drives vg; calout in calibration
+ cal, calhi, calrst, ti0..ti6, to0..to6 -> vga_trim and vga_servo
                         vga_dcoc (symmetric OTA 2 nA, 19 pF thick-oxide MOS C) <---+
  ibias (V/R, 10 uA) -> vga_bias -> vbn (T/R tails), vbna, vbgen, vbota, vcmi -> vcmo buffer
                                    vcmi -> 1.1 Mohm, 4.7 pF low-pass -> vcref
