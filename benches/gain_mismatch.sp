@@ -16,6 +16,11 @@ Xvga inp inn outp outn vctrl ibias vcmo cal calhi calrst calout ti0 ti1 ti2 ti3 
 + to5 to6 vdd 0 vga
 Xload outp outn 0 vga_load
 
+* The offset loop's capacitor node and vcref carry nA: gmin stepping pulls them far off, and in one sample the
+* operating point at vctrl 0.35 V failed gmin and source stepping and the transient fallback. Started near the
+* stages' output common mode it converged.
+.nodeset v(xvga.vcref)={vdd - 0.42} v(xvga.vc)={vdd - 0.42}
+
 .control
 set num_threads=1
 

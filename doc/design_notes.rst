@@ -56,6 +56,17 @@ Half an LSB in calibration
   calibration, so calibration sees every code half an LSB lower than operation does (-0.502 LSB for both trims
   at tt, trim block bench), and the found code lies within half an LSB of the threshold in operation.
 
+Trim residual over temperature
+  ctrl_trim (vga_ctrl and vga_bias alone, schematic) leaves 0.54, 0.50 and 0.89 LSB against the 1 LSB row at tt,
+  slow_cold and fast_hot, and 0.53 and 0.98 LSB at tt with ``--at temp=-20,85`` (the tree of the CI run named in
+  the README, but for the notes). The hot cases are near the row because calout's threshold moves away from the
+  servo's operating balance: 0.89 LSB at the top at fast_hot and 0.77 LSB at the bottom at 85 C, against 0.31 and
+  0.12 LSB at tt. At the top the dummy copies the ladders' current at the bottom of the law, where their sources
+  are saturated, while at the top of the law in operation vdd - vg is 0.36 V at tt (gain bench), under the
+  ladder's four steps of 120 mV, so the ladders carry less and the
+  output stage runs at another current in calibration than in operation there. The cause of the bottom's offset at
+  85 C was not measured. Neither was changed in this revision.
+
 Servo in calibration
   In calibration the servo's output stage node (drive) is cut from vg by a transmission gate, vg is held at a
   rail, and the output stage sinks the pull-up and a dummy of four ladder sources, so XM6 carries its operating
@@ -86,6 +97,93 @@ Operating points
   (about ten a search, each a cold operating point). KLU made a whole gain_mismatch run 15% faster but breaks .noise, and KLU with a larger gmin
   factor gave a wrong operating point at slow_cold (1.9 dB instead of 40.6 dB, through the silent transient
   fallback). rshunt stays: without it one operating point took 4635 iterations and 91 s and landed elsewhere.
+
+A failed operating point in a mismatch sample
+  In both sign-off runs of this revision sample 1 of gain_mismatch failed dynamic gmin stepping, true gmin stepping
+  and source stepping at vctrl 0.35 V, in operation. With ngspice's default transient fallback (10 us) the point
+  came out at 0.53 dB instead of about 7 dB, with vc at 7 mV against a vcref of 0.95 V and 388 mV of output offset,
+  which made that sample's dB-linearity error 5.9 dB. With the fallback at 10 ms in 1 us steps it stopped with
+  'timestep too small' at the node ibias, which voids the run. Bare ngspice runs of that sample's deck at that
+  point (its run.sp with the codes it found) gave the cause: a larger gmin (1e-11) failed the same way, KLU
+  converged (vc 0.781 V against a vcref of 0.777 V, -2.6 mV of output offset) but moved the failure into one of
+  the sample's calibration points in the whole bench, and the default solver converged without any stepping failure
+  with a nodeset of vc and vcref alone, at the values KLU found. Both nodes carry nA (the OTA's output into 19 pF, and
+  1.1 Mohm from vcmi), so gmin stepping pulls them far from their solution. gain_mismatch now sets both near the
+  stages' output common mode (vdd - 0.42 V); the other benches keep no nodeset, since they converged at every
+  corner in the same run. The loop bench at slow_cold also falls back twice, and there the 10 ms fallback
+  finishes.
+
+Sign-off run time
+  The sign-off run of ae6149c (a fresh clone, 8 cores, with one or two scratch runs of this section's figures
+  beside it) had used the core-minutes below when it was stopped, about 90 minutes in, with gain_mismatch five
+  sixths done and ctrl_trim, ctrl_decision, the faults and the core's configuration still to run. The figures are
+  the time from each run folder's first file to its last, summed over its corners or samples. gain_mismatch's
+  samples run about 30 cold operating points each, and the loop and hd3_mid benches ran long beside them.
+  signoff/pending gives the cause (row ci_time).
+
+  .. list-table:: Bench times in the sign-off run of ae6149c, from its run folders' file times (partial)
+     :header-rows: 1
+
+     * - Bench
+       - Runs
+       - Core-minutes
+       - Longest run, minutes
+     * - gain_mismatch
+       - 25
+       - 211.1
+       - 14.6
+     * - hd3_mid
+       - 3
+       - 52.7
+       - 18.0
+     * - loop
+       - 3
+       - 41.6
+       - 22.7
+     * - gain
+       - 3
+       - 35.9
+       - 14.3
+     * - tran
+       - 3
+       - 31.9
+       - 11.0
+     * - hd3
+       - 3
+       - 17.2
+       - 6.2
+     * - model
+       - 3
+       - 17.1
+       - 6.5
+     * - offset
+       - 30
+       - 8.2
+       - 0.3
+     * - startup
+       - 3
+       - 4.5
+       - 1.7
+     * - offset_mixer
+       - 3
+       - 2.2
+       - 1.1
+     * - ac_mixer
+       - 3
+       - 2.2
+       - 0.8
+     * - ac_max
+       - 3
+       - 1.9
+       - 0.8
+     * - noise
+       - 3
+       - 1.7
+       - 0.7
+     * - power
+       - 1
+       - 0.4
+       - 0.4
 
 Calibration operating points
   With the search in the model's reference deck (the whole VGA with the extracted core, at tt), two of its eight
