@@ -57,7 +57,7 @@ Half an LSB in calibration
   at tt, trim block bench), and the found code lies within half an LSB of the threshold in operation.
 
 Trim residual over temperature
-  ctrl_trim (vga_ctrl and vga_bias alone, schematic) leaves 0.54, 0.50 and 0.89 LSB against the 1 LSB row at tt,
+  ctrl_trim (vga_ctrl and vga_bias alone, schematic) leaves 0.54, 0.44 and 0.89 LSB against the 1 LSB row at tt,
   slow_cold and fast_hot, and 0.53 and 0.98 LSB at tt with ``--at temp=-20,85`` (the tree of the CI run named in
   the README, but for the notes). The hot cases are near the row because calout's threshold moves away from the
   servo's operating balance: 0.89 LSB at the top at fast_hot and 0.77 LSB at the bottom at 85 C, against 0.31 and
@@ -82,6 +82,9 @@ Decision after a large step
   previous input. A super-diode buffer on the mirror was tried and failed, since its loop has a second pole near
   60 kHz from XNA itself. A 60 us reset gives the right decision at the three corners, so the controller holds
   calrst for 60 us after every change of a code or of calhi, and the calibration_decision row is measured so.
+  In vga_ctrl with the stages' ladders on vg (ctrl_decision, slow_cold, schematic), after a decision ten LSB of the
+  output trim away and the 60 us reset, calout rises 1.84 us after the reset ends for half an LSB below the
+  threshold (-0.499 LSB) and stays low for half an LSB above it (+0.501 LSB).
 
 Operating points
   Every operating point of the whole VGA starts from 0 V, and the direct Newton iteration goes to NaN within its
@@ -113,10 +116,22 @@ A failed operating point in a mismatch sample
   corner in the same run. The loop bench at slow_cold also falls back twice, and there the 10 ms fallback
   finishes.
 
+Mismatch rows after the trims
+  Over 27 of the 30 samples of the sign-off run of ae6149c (extracted core; sample 1 failed its operating point
+  there, samples 28 to 30 had not finished) the trimmed law has a span of 41.47 dB on average with a sigma of
+  0.66 dB and 40.30 dB at worst, a maximum gain of 40.05 dB with a sigma of 0.43 dB and 39.30 dB at worst, and
+  0.48 dB of dB-linearity error at worst, against a span sigma of 0.92 dB and a worst span and maximum gain of
+  39.67 and 37.75 dB in the CI run of beee8af before the trims. Sample 1, run again on the next commit with the
+  nodeset of vc and vcref (signoff sim of gain_mismatch, samples 1 and 2), gives a span of 40.02 dB, a maximum gain
+  of 39.83 dB and 0.28 dB of dB-linearity error at codes 59 and 72; sample 2 repeats the sign-off run's figures to
+  the last digit printed. So gain_span_mismatch and gain_max_mismatch come off the pending list with their
+  out_of_reach keys, sample 1's span holding by 0.02 dB. The group table of ``make mismatch-groups`` was not run
+  again after the trims.
+
 Sign-off run time
-  The sign-off run of ae6149c (a fresh clone, 8 cores, with one or two scratch runs of this section's figures
-  beside it) had used the core-minutes below when it was stopped, about 90 minutes in, with gain_mismatch five
-  sixths done and ctrl_trim, ctrl_decision, the faults and the core's configuration still to run. The figures are
+  The sign-off run of ae6149c (a fresh clone, 8 cores, with two to four scratch runs of these notes' figures
+  beside it) had used 508 core-minutes when these notes were written, 65 minutes in, with gain_mismatch's
+  last samples, ctrl_trim, ctrl_decision, the faults and the core's configuration still running or to run. The figures are
   the time from each run folder's first file to its last, summed over its corners or samples. gain_mismatch's
   samples run about 30 cold operating points each, and the loop and hd3_mid benches ran long beside them.
   signoff/pending gives the cause (row ci_time).
@@ -129,8 +144,8 @@ Sign-off run time
        - Core-minutes
        - Longest run, minutes
      * - gain_mismatch
-       - 25
-       - 211.1
+       - 30
+       - 277.5
        - 14.6
      * - hd3_mid
        - 3
@@ -156,6 +171,10 @@ Sign-off run time
        - 3
        - 17.1
        - 6.5
+     * - ctrl_trim
+       - 3
+       - 10.6
+       - 4.3
      * - offset
        - 30
        - 8.2
@@ -172,6 +191,10 @@ Sign-off run time
        - 3
        - 2.2
        - 0.8
+     * - ctrl_decision
+       - 1
+       - 2.1
+       - 2.1
      * - ac_max
        - 3
        - 1.9
