@@ -5,7 +5,8 @@ Each design failure met while the VGA was built, with its cause and the fix. Fig
 schematic through ``signoff sim``, either of the sign-off benches or of the block benches in ``benches/blocks``
 (``signoff sim benches/blocks/blocks.toml BENCH``), at the corner named. The fifth revision (the replica trims)
 comes first, then the fourth (the gain law under mismatch), the third (V/R bias current, symmetric offset OTA,
-filtered vcref), the second (gain servo on a replica stage) and the first cut. In the third and fourth revisions' notes the sign-off benches ran on
+filtered vcref), the second (gain servo on a replica stage) and the first cut. In the third and fourth revisions'
+notes the sign-off benches ran on
 the extracted core with the schematic vga_ctrl, vga_dcoc and vga_bias, and the block benches on the schematic.
 
 Fifth revision: replica trims
@@ -42,7 +43,8 @@ Trim common mode
   current times R above the string ends: 3.1 mV for T1 and 14 mV for T2 at the middle codes. The replica's sources
   then sat 2.7 to 4.9 mV above the stages' (gain bench at tt, extracted core, before the fix), so the stages' MDs
   saw that much more gate drive than the replica's under the same vg, and the dB-linearity error at tt rose from
-  0.18 dB (CI run of 6de0291) to 0.42 dB. The sign bit's 64 units now run the other way, pushed in at the string end and pulled out at
+  0.18 dB (CI run of 6de0291) to 0.42 dB. The sign bit's 64 units now run the other way, pushed in at the string
+  end and pulled out at
   the gate end of the other side's resistor, so that bits 0 to 5 and the sign bit cancel on average. The sources
   now sit 0.1 to 2.3 mV from the replica's and the dB-linearity error is 0.17 dB at tt (gain bench, same tree
   after the fix). The sign bit's step now differs from the rest by 0.08 LSB at tt (trim block
@@ -96,8 +98,10 @@ Operating points
   operating point to 27 iterations and 1.7 s, but values from one vctrl failed 0.15 V away and values from tt failed
   at slow_cold. Within one DC sweep each point starts from the last, 30 ms a point over vctrl; a sweep of the trim
   code in calibration, tried as the search, went through dynamic gmin stepping again and again (18 times in
-  the first ten minutes of the ctrl_trim deck at tt, within its first sweep of 128 codes), so the benches search by operating points on a plane instead
-  (about ten a search, each a cold operating point). KLU made a whole gain_mismatch run 15% faster but breaks .noise, and KLU with a larger gmin
+  the first ten minutes of the ctrl_trim deck at tt, within its first sweep of 128 codes), so the benches search by
+  operating points on a plane instead
+  (about ten a search, each a cold operating point). KLU made a whole gain_mismatch run 15% faster but breaks
+  .noise, and KLU with a larger gmin
   factor gave a wrong operating point at slow_cold (1.9 dB instead of 40.6 dB, through the silent transient
   fallback). rshunt stays: without it one operating point took 4635 iterations and 91 s and landed elsewhere.
 
@@ -131,7 +135,8 @@ Mismatch rows after the trims
 Sign-off run time
   The sign-off run of ae6149c (a fresh clone, 8 cores, with two to four scratch runs of these notes' figures
   beside it) had used 508 core-minutes when these notes were written, 65 minutes in, with gain_mismatch's
-  last samples, ctrl_trim, ctrl_decision, the faults and the core's configuration still running or to run. The figures are
+  last samples, ctrl_trim, ctrl_decision, the faults and the core's configuration still running or to run. The
+  figures are
   the time from each run folder's first file to its last, summed over its corners or samples. gain_mismatch's
   samples run about 30 cold operating points each, and the loop and hd3_mid benches ran long beside them.
   signoff/pending gives the cause (row ci_time).
