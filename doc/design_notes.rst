@@ -121,9 +121,10 @@ A failed operating point in a mismatch sample
   finishes.
 
 Mismatch rows after the trims
-  Over 27 of the 30 samples of the sign-off run of ae6149c (extracted core; sample 1 failed its operating point
-  there, samples 28 to 30 had not finished) the trimmed law has a span of 41.47 dB on average with a sigma of
-  0.66 dB and 40.30 dB at worst, a maximum gain of 40.05 dB with a sigma of 0.43 dB and 39.30 dB at worst, and
+  Over 29 of the 30 samples of the sign-off run of ae6149c (extracted core; sample 1 failed its operating point
+  there) the trimmed law has a span of 41.47 dB on average with a sigma of 0.68 dB and 40.30 dB at worst, a
+  maximum gain of 40.07 dB with a sigma of 0.43 dB and 39.30 dB at worst, found codes of 35 to 95 (T1) and 49 to 85
+  (T2), and
   0.48 dB of dB-linearity error at worst, against a span sigma of 0.92 dB and a worst span and maximum gain of
   39.67 and 37.75 dB in the CI run of beee8af before the trims. Sample 1, run again on the next commit with the
   nodeset of vc and vcref (signoff sim of gain_mismatch, samples 1 and 2), gives a span of 40.02 dB, a maximum gain
@@ -134,14 +135,13 @@ Mismatch rows after the trims
 
 Sign-off run time
   The sign-off run of ae6149c (a fresh clone, 8 cores, with two to four scratch runs of these notes' figures
-  beside it) had used 508 core-minutes when these notes were written, 65 minutes in, with gain_mismatch's
-  last samples, ctrl_trim, ctrl_decision, the faults and the core's configuration still running or to run. The
-  figures are
-  the time from each run folder's first file to its last, summed over its corners or samples. gain_mismatch's
-  samples run about 30 cold operating points each, and the loop and hd3_mid benches ran long beside them.
-  signoff/pending gives the cause (row ci_time).
+  beside it for most of its time) took 76 minutes for vga: 68 minutes and 512 core-minutes of spec and 7.5 minutes
+  of faults; vga_core did not run, since make test stops at the first configuration that fails. The figures are the
+  time from each run folder's first file to its last, summed over its corners or samples. gain_mismatch's samples
+  run about 30 cold operating points each, about 9 minutes a sample, and the loop and hd3_mid benches ran long
+  beside them. signoff/pending gives the cause (row ci_time).
 
-  .. list-table:: Bench times in the sign-off run of ae6149c, from its run folders' file times (partial)
+  .. list-table:: Bench times in the sign-off run of ae6149c, from its run folders' file times
      :header-rows: 1
 
      * - Bench
@@ -150,7 +150,7 @@ Sign-off run time
        - Longest run, minutes
      * - gain_mismatch
        - 30
-       - 277.5
+       - 278.2
        - 14.6
      * - hd3_mid
        - 3
@@ -184,6 +184,10 @@ Sign-off run time
        - 30
        - 8.2
        - 0.3
+     * - ctrl_decision
+       - 1
+       - 6.2
+       - 6.2
      * - startup
        - 3
        - 4.5
@@ -196,10 +200,6 @@ Sign-off run time
        - 3
        - 2.2
        - 0.8
-     * - ctrl_decision
-       - 1
-       - 2.1
-       - 2.1
      * - ac_max
        - 3
        - 1.9

@@ -36,13 +36,15 @@ reference generator makes from its bandgap voltage across rsil on the same die (
 ## Results
 
 The table below is still that of the sign-off run of commit 6de0291, before the trims. The sign-off run of this
-revision (a fresh clone of commit ae6149c, 2026-12-23, extracted core) had not finished when these documents were
-written, and its gain_mismatch sample 1 failed an operating point that the commit after it mends (design notes,
-A failed operating point in a mismatch sample). From that run so far: span 41.47, 42.03 and 40.84 dB, maximum gain
+revision (a fresh clone of commit ae6149c, 2026-12-23, extracted core, 76 minutes on 8 cores) ended in SIGNOFF FAIL
+for vga: 24 of its 28 spec items passed and the 3 faults were caught, and the four items that failed are the rows
+of gain_mismatch sample 1, whose operating point at vctrl 0.35 V failed and which the commit after it mends (design
+notes, A failed operating point in a mismatch sample). make test stops there, so vga_core was not run again. From
+that run: span 41.47, 42.03 and 40.84 dB, maximum gain
 39.96, 40.51 and 39.70 dB and dB-linearity error 0.17, 0.28 and 0.20 dB at tt, slow_cold and fast_hot; over the
-first 27 trimmed mismatch samples (all but sample 1) a span of 40.30 dB at worst (sigma 0.66 dB, against 0.92 dB
+29 trimmed mismatch samples (all but sample 1) a span of 40.30 dB at worst (sigma 0.68 dB, against 0.92 dB
 before the trims), a maximum gain of 39.30 dB at worst (sigma 0.43 dB) and 0.48 dB of dB-linearity error at worst,
-with the found codes of the first 16 at 37 to 86 (T1) and 58 to 85 (T2). ctrl_trim (schematic) leaves 0.54, 0.44
+with the found codes at 35 to 95 (T1) and 49 to 85 (T2). ctrl_trim (schematic) leaves 0.54, 0.44
 and 0.89 LSB of the 1 LSB row and a
 calibration decision takes 1.84 us at slow_cold after the 60 us reset (signoff sim on the same tree).
 
@@ -101,7 +103,7 @@ sample (0.94 dB). A wider gate-ladder step brings the mid-gain HD3 to -42.4 dBc 
 (models/vga.va) agrees with the whole VGA within 0.56 dB at every corner. In that run the span and the maximum gain
 in the worst mismatch samples (39.67 and 37.75 dB) were still open, set by the replica pair's own offset, and
 recorded as out of reach after three attempts (doc/attempts). The replica trims of this revision take those rows
-up: in the sign-off run of ae6149c the worst span is 40.30 dB and the worst maximum gain 39.30 dB over 27 of the
+up: in the sign-off run of ae6149c the worst span is 40.30 dB and the worst maximum gain 39.30 dB over 29 of the
 samples, and sample 1, whose operating point failed there, gives 40.02 and 39.83 dB with the nodeset of the next
 commit (signoff sim of gain_mismatch on that commit, samples 1 and 2, extracted core). Its 0.02 dB over the row is
 the least margin of any sample. signoff/pending lists what is still open, and doc/design_notes.rst records the
