@@ -304,8 +304,9 @@ def trim_lines(samples, label):
     spread.append(["Span (1.0 V less 0.2 V)", f"{sigma(before_span):.3g}", f"{sigma(after_span):.3g}",
                    f"{min(before_span):.4g}", f"{min(after_span):.4g}"])
     return [f"From {label}, {count} mismatch samples at tt (gain_mismatch bench). The residual is the replica's "
-            "output difference at the found code, in LSB of the trim that set the null, against zero (calout's "
-            "threshold and the servo's own offset are in it).", "",
+            "output difference at the found code in operation (the half LSB that calibration mode steps each trim "
+            "down added back), in LSB of the trim that set the null, against zero (calout's threshold and the "
+            "servo's own offset are in it).", "",
             *list_table(["Figure", "Over the samples"], codes), "",
             *list_table(["In dB", "Sigma at the middle codes", "Sigma after the trim", "Least at the middle codes",
                          "Least after the trim"], spread)]
