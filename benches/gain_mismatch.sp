@@ -16,10 +16,12 @@ Xvga inp inn outp outn vctrl ibias vcmo cal calhi calrst calout ti0 ti1 ti2 ti3 
 + to5 to6 vdd 0 vga
 Xload outp outn 0 vga_load
 
-* The offset loop's capacitor node and vcref carry nA: gmin stepping pulls them far off, and in one sample the
-* operating point at vctrl 0.35 V failed gmin and source stepping and the transient fallback. Started near the
-* stages' output common mode it converged.
-.nodeset v(xvga.vcref)={vdd - 0.42} v(xvga.vc)={vdd - 0.42}
+* ngspice damps a Newton step of more than 10 V (nodedamping). The kit's PSP103 does not limit its voltage steps,
+* and from 0 V the direct iteration and then gmin stepping went far off in some samples: one point in 30 samples
+* failed every stepping method and the transient fallback, and a start of vc and vcref near their solution, or
+* of every node at mid-rail, moved the failure to another sample (design notes, A failed operating point in a
+* mismatch sample). Damping changes only the iteration's path, never its solution.
+.option nodedamping
 
 .control
 set num_threads=1

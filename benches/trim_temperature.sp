@@ -16,6 +16,10 @@ Xvga inp inn outp outn vctrl ibias vcmo cal calhi calrst calout ti0 ti1 ti2 ti3 
 + to5 to6 vdd 0 vga
 Xload outp outn 0 vga_load
 
+* Newton steps of more than 10 V damped, as in gain_mismatch (design notes, A failed operating point in a mismatch
+* sample)
+.option nodedamping
+
 .control
 set num_threads=1
 set ctrl = xvga.xctrl

@@ -115,10 +115,30 @@ A failed operating point in a mismatch sample
   converged (vc 0.781 V against a vcref of 0.777 V, -2.6 mV of output offset) but moved the failure into one of
   the sample's calibration points in the whole bench, and the default solver converged without any stepping failure
   with a nodeset of vc and vcref alone, at the values KLU found. Both nodes carry nA (the OTA's output into 19 pF, and
-  1.1 Mohm from vcmi), so gmin stepping pulls them far from their solution. gain_mismatch now sets both near the
-  stages' output common mode (vdd - 0.42 V); the other benches keep no nodeset, since they converged at every
-  corner in the same run. The loop bench at slow_cold also falls back twice, and there the 10 ms fallback
-  finishes.
+  1.1 Mohm from vcmi), so gmin stepping pulls them far from their solution, and gain_mismatch set both near the
+  stages' output common mode (vdd - 0.42 V).
+
+  The sign-off run of 83befaf, with that nodeset, failed in two other samples, 11 among them. A bare run of sample
+  11's deck (the codes it found, 45 and 63) failed at vctrl 0.85 V with the nodeset and converged without it, as
+  in the run of ae6149c. A start of every node at mid-rail (``.nodeset all``) mended samples 1 and 11 in bare runs
+  (7.19 and 32.08 dB), but in a signoff sim of the 30 samples sample 9 then failed at the middle codes at vctrl
+  0.6 V. Which point fails moves with any change of the iteration's start or path: these are not marginal
+  points of the circuit, since each converges to the same gain (to 1e-5 dB) by another path.
+
+  Two findings of bare runs at the three points. The transient fallback alone (``optran 0 0 0 1u 10m 1m``, the
+  supplies ramped over 1 ms) fails at all three with 'timestep too small' after about 35450 iterations, with NaN in
+  the node voltages and ngspice naming ibias, where the bench's ideal 10 uA source meets vga_bias's PSP103 diode;
+  so the fallback cannot rescue a failed point in these benches, and the step that first gives NaN was not
+  traced. And ngspice's node damping (``.option nodedamping``: a Newton step of more than 10 V on any node is
+  scaled down, at most tenfold), which acts on the large steps a model without limiting lets through,
+  converged at all three points, as did clamp diodes from ibias to both rails; the gains were those of the
+  other paths. gain_mismatch and trim_temperature, the benches that run mismatch samples, now set nodedamping
+  and no nodeset; the other benches keep ngspice's defaults, since they converged at every corner of the
+  sign-off runs. With nodedamping, a signoff sim of gain_mismatch's 30 samples on the tree of this note (tt,
+  extracted core) converged at every point: span 40.02 dB at worst (sample 1), maximum gain 39.30 dB at worst
+  (sample 13), dB-linearity error 0.48 dB at worst (sample 8), code margin 32 LSB at least; samples 9 and 11
+  gave 17 sweep points each. That is a check of these 30 samples, not a proof for another circuit or seed, so
+  the pending row op_fallback stays open.
 
 Mismatch rows after the trims
   Over 29 of the 30 samples of the sign-off run of ae6149c (extracted core; sample 1 failed its operating point
