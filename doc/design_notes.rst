@@ -141,27 +141,26 @@ A failed operating point in a mismatch sample
   the pending row op_fallback stays open.
 
 Mismatch rows after the trims
-  Over 29 of the 30 samples of the sign-off run of ae6149c (extracted core; sample 1 failed its operating point
-  there) the trimmed law has a span of 41.47 dB on average with a sigma of 0.68 dB and 40.30 dB at worst, a
-  maximum gain of 40.07 dB with a sigma of 0.43 dB and 39.30 dB at worst, found codes of 35 to 95 (T1) and 49 to 85
-  (T2), and
-  0.48 dB of dB-linearity error at worst, against a span sigma of 0.92 dB and a worst span and maximum gain of
-  39.67 and 37.75 dB in the CI run of beee8af before the trims. Sample 1, run again on the next commit with the
-  nodeset of vc and vcref (signoff sim of gain_mismatch, samples 1 and 2), gives a span of 40.02 dB, a maximum gain
-  of 39.83 dB and 0.28 dB of dB-linearity error at codes 59 and 72; sample 2 repeats the sign-off run's figures to
-  the last digit printed. So gain_span_mismatch and gain_max_mismatch come off the pending list with their
-  out_of_reach keys, sample 1's span holding by 0.02 dB. The group table of ``make mismatch-groups`` was not run
-  again after the trims.
+  Over the 30 samples of the sign-off run of 6a77d14 (extracted core) the trimmed law has a span of 41.42 dB on
+  average with a sigma of 0.72 dB and 40.02 dB at worst (sample 1), a maximum gain of 40.06 dB with a sigma of
+  0.43 dB and 39.30 dB at worst (sample 13), found codes of 35 to 95 (T1) and 49 to 85 (T2), at least 32 codes from
+  either end, and 0.48 dB of dB-linearity error at worst, against a span sigma of 0.92 dB and a worst span and
+  maximum gain of 39.67 and 37.75 dB in the CI run of beee8af before the trims. Sample 1, whose operating point failed in
+  the run of ae6149c, holds the span by 0.02 dB. gain_span_mismatch and
+  gain_max_mismatch are off the pending list with their out_of_reach keys. The group table of ``make
+  mismatch-groups`` was not run again after the trims.
+
+  In the same run the offset row's worst sample (sample 10, at the middle codes) reads 9.51 mV against 6.51 mV in
+  the CI run of 6de0291 before the trims, inside the 20 mV limit; the cause of the rise was not measured.
 
 Sign-off run time
-  The sign-off run of ae6149c (a fresh clone, 8 cores, with two to four scratch runs of these notes' figures
-  beside it for most of its time) took 76 minutes for vga: 68 minutes and 512 core-minutes of spec and 7.5 minutes
-  of faults; vga_core did not run, since make test stops at the first configuration that fails. The figures are the
-  time from each run folder's first file to its last, summed over its corners or samples. gain_mismatch's samples
-  run about 30 cold operating points each, about 9 minutes a sample, and the loop and hd3_mid benches ran long
-  beside them. signoff/pending gives the cause (row ci_time).
+  The sign-off run of 6a77d14 (a fresh clone, 8 cores, nothing else running beside it) took 76 minutes: 64.5
+  minutes and 475 core-minutes of vga's spec, 10.5 minutes of its faults, and under a minute for vga_core. The
+  figures are the time from each run folder's first file to its last, summed over its corners or samples.
+  gain_mismatch's samples run about 30 cold operating points each, 8 minutes a sample on average, and the loop and
+  hd3_mid benches run long beside them. signoff/pending gives the cause (row ci_time).
 
-  .. list-table:: Bench times in the sign-off run of ae6149c, from its run folders' file times
+  .. list-table:: Bench times in the sign-off run of 6a77d14, from its run folders' file times
      :header-rows: 1
 
      * - Bench
@@ -170,52 +169,52 @@ Sign-off run time
        - Longest run, minutes
      * - gain_mismatch
        - 30
-       - 278.2
-       - 14.6
+       - 239.2
+       - 9.5
      * - hd3_mid
        - 3
-       - 52.7
-       - 18.0
+       - 48.1
+       - 16.5
      * - loop
        - 3
-       - 41.6
-       - 22.7
+       - 40.7
+       - 21.4
      * - gain
        - 3
-       - 35.9
-       - 14.3
+       - 37.8
+       - 14.8
      * - tran
        - 3
-       - 31.9
-       - 11.0
+       - 33.5
+       - 11.6
      * - hd3
        - 3
-       - 17.2
-       - 6.2
+       - 18.9
+       - 6.8
      * - model
        - 3
-       - 17.1
+       - 17.0
        - 6.5
      * - ctrl_trim
        - 3
-       - 10.6
-       - 4.3
-     * - offset
-       - 30
-       - 8.2
-       - 0.3
+       - 10.3
+       - 4.2
      * - ctrl_decision
        - 1
-       - 6.2
-       - 6.2
+       - 8.4
+       - 8.4
+     * - offset
+       - 30
+       - 8.0
+       - 0.3
      * - startup
        - 3
-       - 4.5
+       - 4.4
        - 1.7
      * - offset_mixer
        - 3
-       - 2.2
-       - 1.1
+       - 2.3
+       - 1.2
      * - ac_mixer
        - 3
        - 2.2
@@ -227,7 +226,7 @@ Sign-off run time
      * - noise
        - 3
        - 1.7
-       - 0.7
+       - 0.6
      * - power
        - 1
        - 0.4
