@@ -69,6 +69,16 @@ Trim residual over temperature
   output stage runs at another current in calibration than in operation there. The cause of the bottom's offset at
   85 C was not measured. Neither was changed in this revision.
 
+  At the crossings of the specification's ranges (``signoff sim crossings/vga_crossings.toml ctrl_trim
+  ctrl_decision`` on the tree of 6a77d14, schematic vga_ctrl and vga_bias) ctrl_trim misses the row at the two
+  hot corners with the low supply: 3.59 LSB at ss_hot_low_rwcs and 4.77 LSB at ff_hot_low, both at the bottom
+  null, where calout's threshold lies 3.35 and 4.78 LSB below the servo's operating balance. The other four
+  crossings leave 0.31 to 0.54 LSB. So the bottom's threshold offset grows from 0.77 LSB at 85 C and 1.2 V to
+  several LSB at 85 C and 1.08 V; its cause was not measured, and the row stays open for those crossings in
+  signoff/pending (row trim_crossings). ctrl_decision decides in 0.84 to 2.37 us at five crossings; at
+  ss_cold_low_pbcs its operating point failed every stepping method and the transient fallback (row
+  op_fallback), so it gave no figure there.
+
 Servo in calibration
   In calibration the servo's output stage node (drive) is cut from vg by a transmission gate, vg is held at a
   rail, and the output stage sinks the pull-up and a dummy of four ladder sources, so XM6 carries its operating
@@ -231,6 +241,19 @@ Sign-off run time
        - 1
        - 0.4
        - 0.4
+
+Trims at the temperature ends
+  On the tree of 6a77d14 (extracted core, schematic vga_ctrl, vga_dcoc and vga_bias), the benches that search ran
+  at tt with -20 and 85 C (``signoff sim crossings/vga_crossings.toml gain tran ctrl_decision --corner
+  tt_cold,tt_hot``): span 41.62 and 41.31 dB, maximum gain 40.30 and 39.66 dB, dB-linearity error 0.23 and 0.21
+  dB, the gain at vctrl 1.0 V in a transient with a 1 MHz tone 40.62 and 38.59 dB, and a decision in 0.89 and
+  1.62 us, all within their rows. trim_temperature (case J7 of the design review: the search at 27 C, the law measured at -20
+  and 85 C with those codes and against a search at each temperature) ran 8 mismatch samples at tt, and every
+  operating point converged with node damping. With the codes of 27 C the span is 40.01 to 42.60 dB and the
+  maximum gain 39.26 to 41.03 dB over both ends, and a search at the temperature itself moves the span by at most
+  0.10 dB and the maximum gain by at most 0.12 dB; sample 1's span at 85 C, 40.01 dB, is the least. So trims
+  found once at 27 C hold over the temperature range in these samples. The other 22 samples were not run at the
+  temperature ends.
 
 Calibration operating points
   With the search in the model's reference deck (the whole VGA with the extracted core, at tt), two of its eight

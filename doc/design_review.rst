@@ -489,7 +489,8 @@ mode are not, and their cases are covered by the revisions that build them.
      - Both trims develop their voltage across rsil from a copy of the V/R reference. T1's LSB is 0.0962, 0.0970
        and 0.0983 mV at tt and -20, 27 and 85 C (trim block bench).
      - trim block bench at the temperature ends; trim_temperature in make crossings (search at 27 C, law at -20
-       and 85 C), built but not run to its end yet (signoff/pending)
+       and 85 C), 8 samples at tt: the span moves by at most 0.10 dB against a search at each end (design
+       notes, Trims at the temperature ends)
    * - J8
      - A fourth stage multiplies the offset loop's corner-times-start-up product by 4.6.
      - moderate
