@@ -74,8 +74,12 @@ Trim residual over temperature
   hot corners with the low supply: 3.59 LSB at ss_hot_low_rwcs and 4.77 LSB at ff_hot_low, both at the bottom
   null, where calout's threshold lies 3.35 and 4.78 LSB below the servo's operating balance. The other four
   crossings leave 0.31 to 0.54 LSB. So the bottom's threshold offset grows from 0.77 LSB at 85 C and 1.2 V to
-  several LSB at 85 C and 1.08 V; its cause was not measured, and the row stays open for those crossings in
-  signoff/pending (row trim_crossings). ctrl_decision decides in 0.84 to 2.37 us at five crossings; at
+  several LSB at 85 C and 1.08 V, and the row stays open for those crossings in signoff/pending (row
+  trim_crossings). Two scratch runs of that deck at ff_hot_low, each with one change to vga_servo, bound the
+  cause without finding it: with the hold switches XHP and XHN at minimum width the bottom threshold reads -4.75
+  LSB (against -4.78), so the held node's switches play no part; with the output switches XON and XOP at
+  minimum width it reads -10.76 LSB, but that change also moves the operating balance it is measured against,
+  since those switches carry the ladders' current in operation. Neither change is kept. ctrl_decision decides in 0.84 to 2.37 us at five crossings; at
   ss_cold_low_pbcs its operating point failed every stepping method and the transient fallback (row
   op_fallback), so it gave no figure there.
 
