@@ -17,8 +17,8 @@ Xvga inp inn outp outn vctrl ibias vcmo cal calhi calrst calout ti0 ti1 ti2 ti3 
 Xload outp outn 0 vga_load
 
 * ngspice damps a Newton step of more than 10 V (nodedamping). The kit's PSP103 does not limit its voltage steps,
-* and from 0 V the direct iteration and then gmin stepping went far off in some samples: one point in 30 samples
-* failed every stepping method and the transient fallback, and a start of vc and vcref near their solution, or
+* and from 0 V the direct iteration fails at every point: in one or two of the 30 samples a point then failed
+* every stepping method and the transient fallback, and a start of vc and vcref near their solution, or
 * of every node at mid-rail, moved the failure to another sample (design notes, A failed operating point in a
 * mismatch sample). Damping changes only the iteration's path, never its solution.
 .option nodedamping

@@ -70,18 +70,18 @@ Trim residual over temperature
   85 C was not measured. Neither was changed in this revision.
 
   At the crossings of the specification's ranges (``signoff sim crossings/vga_crossings.toml ctrl_trim
-  ctrl_decision`` on the tree of 6a77d14, schematic vga_ctrl and vga_bias) ctrl_trim misses the row at the two
-  hot corners with the low supply: 3.59 LSB at ss_hot_low_rwcs and 4.77 LSB at ff_hot_low, both at the bottom
-  null, where calout's threshold lies 3.35 and 4.78 LSB below the servo's operating balance. The other four
-  crossings leave 0.31 to 0.54 LSB. So the bottom's threshold offset grows from 0.77 LSB at 85 C and 1.2 V to
-  several LSB at 85 C and 1.08 V, and the row stays open for those crossings in signoff/pending (row
-  trim_crossings). Two scratch runs of that deck at ff_hot_low, each with one change to vga_servo, bound the
-  cause without finding it: with the hold switches XHP and XHN at minimum width the bottom threshold reads -4.75
-  LSB (against -4.78), so the held node's switches play no part; with the output switches XON and XOP at
-  minimum width it reads -10.76 LSB, but that change also moves the operating balance it is measured against,
-  since those switches carry the ladders' current in operation. Neither change is kept. ctrl_decision decides in 0.84 to 2.37 us at five crossings; at
-  ss_cold_low_pbcs its operating point failed every stepping method and the transient fallback (row
-  op_fallback), so it gave no figure there.
+  ctrl_decision`` on the tree of 6a77d14, schematic vga_ctrl and vga_bias) ctrl_trim misses the row at the two hot
+  corners with the low supply: 3.59 LSB at ss_hot_low_rwcs and 4.77 LSB at ff_hot_low, both at the bottom null,
+  where calout's threshold lies 3.35 and 4.78 LSB below the servo's operating balance. The other four crossings
+  leave 0.31 to 0.54 LSB. So the bottom's threshold offset grows from 0.77 LSB at 85 C and 1.2 V to several LSB at
+  85 C and 1.08 V, and the row stays open for those crossings in signoff/pending (row trim_crossings). Two scratch
+  runs of that deck at ff_hot_low, each with one change to vga_servo, bound the cause without finding it: with the
+  hold switches XHP and XHN at minimum width the bottom threshold reads -4.75 LSB (against -4.78), so the held
+  node's switches play no part; with the output switches XON and XOP at minimum width it reads -10.76 LSB, but that
+  change also moves the operating balance it is measured against, since those switches carry the ladders' current in
+  operation. Neither change is kept. ctrl_decision decides in 0.84 to 2.37 us at five crossings; at ss_cold_low_pbcs
+  its operating point failed every stepping method and the transient fallback (row op_fallback), so it gave no
+  figure there.
 
 Servo in calibration
   In calibration the servo's output stage node (drive) is cut from vg by a transmission gate, vg is held at a
@@ -124,13 +124,13 @@ A failed operating point in a mismatch sample
   and source stepping at vctrl 0.35 V, in operation. With ngspice's default transient fallback (10 us) the point
   came out at 0.53 dB instead of about 7 dB, with vc at 7 mV against a vcref of 0.95 V and 388 mV of output offset,
   which made that sample's dB-linearity error 5.9 dB. With the fallback at 10 ms in 1 us steps it stopped with
-  'timestep too small' at the node ibias, which voids the run. Bare ngspice runs of that sample's deck at that
-  point (its run.sp with the codes it found) gave the cause: a larger gmin (1e-11) failed the same way, KLU
-  converged (vc 0.781 V against a vcref of 0.777 V, -2.6 mV of output offset) but moved the failure into one of
-  the sample's calibration points in the whole bench, and the default solver converged without any stepping failure
-  with a nodeset of vc and vcref alone, at the values KLU found. Both nodes carry nA (the OTA's output into 19 pF, and
-  1.1 Mohm from vcmi), so gmin stepping pulls them far from their solution, and gain_mismatch set both near the
-  stages' output common mode (vdd - 0.42 V).
+  'timestep too small' at the node ibias, which voids the run. Bare ngspice runs of that sample's deck at that point
+  (its run.sp with the codes it found) gave the cause: a larger gmin (1e-11) failed the same way, KLU converged (vc
+  0.781 V against a vcref of 0.777 V, -2.6 mV of output offset) but moved the failure into one of the sample's
+  calibration points in the whole bench, and the default solver converged without any stepping failure with a
+  nodeset of vc and vcref alone, at the values KLU found. Both nodes carry nA (the OTA's output into 19 pF, and 1.1
+  Mohm from vcmi), so gmin stepping pulls them far from their solution, and gain_mismatch set both near the stages'
+  output common mode (vdd - 0.42 V).
 
   The sign-off run of 83befaf, with that nodeset, failed in two other samples, 11 among them. A bare run of sample
   11's deck (the codes it found, 45 and 63) failed at vctrl 0.85 V with the nodeset and converged without it, as
@@ -141,28 +141,27 @@ A failed operating point in a mismatch sample
 
   Two findings of bare runs at the three points. The transient fallback alone (``optran 0 0 0 1u 10m 1m``, the
   supplies ramped over 1 ms) fails at all three with 'timestep too small' after about 35450 iterations, with NaN in
-  the node voltages and ngspice naming ibias, where the bench's ideal 10 uA source meets vga_bias's PSP103 diode;
-  so the fallback cannot rescue a failed point in these benches, and the step that first gives NaN was not
-  traced. And ngspice's node damping (``.option nodedamping``: a Newton step of more than 10 V on any node is
-  scaled down, at most tenfold), which acts on the large steps a model without limiting lets through,
-  converged at all three points, as did clamp diodes from ibias to both rails; the gains were those of the
-  other paths. gain_mismatch and trim_temperature, the benches that run mismatch samples, now set nodedamping
-  and no nodeset; the other benches keep ngspice's defaults, since they converged at every corner of the
-  sign-off runs. With nodedamping, a signoff sim of gain_mismatch's 30 samples on the tree of this note (tt,
-  extracted core) converged at every point: span 40.02 dB at worst (sample 1), maximum gain 39.30 dB at worst
-  (sample 13), dB-linearity error 0.48 dB at worst (sample 8), code margin 32 LSB at least; samples 9 and 11
-  gave 17 sweep points each. That is a check of these 30 samples, not a proof for another circuit or seed, so
-  the pending row op_fallback stays open.
+  the node voltages and ngspice naming ibias, where the bench's ideal 10 uA source meets vga_bias's PSP103 diode; so
+  the fallback cannot rescue a failed point in these benches, and the step that first gives NaN was not traced. And
+  ngspice's node damping (``.option nodedamping``: a Newton step of more than 10 V on any node is scaled down, at
+  most tenfold) converged at all three points, as did clamp diodes from ibias to both rails; the gains were those of
+  the other paths. gain_mismatch and trim_temperature, the benches that run mismatch samples, now set nodedamping
+  and no nodeset; the other benches keep ngspice's defaults, since they converged at every corner of the sign-off
+  runs (the loop bench at slow_cold falls back to the transient twice, and there the 10 ms fallback finishes). With
+  nodedamping, a signoff sim of gain_mismatch's 30 samples on the tree of 6a77d14 (tt, extracted core) converged at
+  every point: span 40.02 dB at worst (sample 1), maximum gain 39.30 dB at worst (sample 13), dB-linearity error
+  0.48 dB at worst (sample 8), code margin 32 LSB at least; samples 9 and 11 gave 17 sweep points each. That is a
+  check of these 30 samples, not a proof for another circuit or seed, so the pending row op_fallback stays open.
 
 Mismatch rows after the trims
   Over the 30 samples of the sign-off run of 6a77d14 (extracted core) the trimmed law has a span of 41.42 dB on
-  average with a sigma of 0.72 dB and 40.02 dB at worst (sample 1), a maximum gain of 40.06 dB with a sigma of
-  0.43 dB and 39.30 dB at worst (sample 13), found codes of 35 to 95 (T1) and 49 to 85 (T2), at least 32 codes from
+  average with a sigma of 0.72 dB and 40.02 dB at worst (sample 1), a maximum gain of 40.06 dB with a sigma of 0.43
+  dB and 39.30 dB at worst (sample 13), found codes of 35 to 95 (T1) and 49 to 85 (T2), at least 32 codes from
   either end, and 0.48 dB of dB-linearity error at worst, against a span sigma of 0.92 dB and a worst span and
-  maximum gain of 39.67 and 37.75 dB in the CI run of beee8af before the trims. Sample 1, whose operating point failed in
-  the run of ae6149c, holds the span by 0.02 dB. gain_span_mismatch and
-  gain_max_mismatch are off the pending list with their out_of_reach keys. The group table of ``make
-  mismatch-groups`` was not run again after the trims.
+  maximum gain of 39.67 and 37.75 dB in the CI run of beee8af before the trims. Sample 1, whose operating point
+  failed in the run of ae6149c, holds the span by 0.02 dB. gain_span_mismatch and gain_max_mismatch are off the
+  pending list with their out_of_reach keys. The group table of ``make mismatch-groups`` was not run again after the
+  trims.
 
   In the same run the offset row's worst sample (sample 10, at the middle codes) reads 9.51 mV against 6.51 mV in
   the CI run of 6de0291 before the trims, inside the 20 mV limit; the cause of the rise was not measured.
@@ -247,17 +246,16 @@ Sign-off run time
        - 0.4
 
 Trims at the temperature ends
-  On the tree of 6a77d14 (extracted core, schematic vga_ctrl, vga_dcoc and vga_bias), the benches that search ran
-  at tt with -20 and 85 C (``signoff sim crossings/vga_crossings.toml gain tran ctrl_decision --corner
-  tt_cold,tt_hot``): span 41.62 and 41.31 dB, maximum gain 40.30 and 39.66 dB, dB-linearity error 0.23 and 0.21
-  dB, the gain at vctrl 1.0 V in a transient with a 1 MHz tone 40.62 and 38.59 dB, and a decision in 0.89 and
-  1.62 us, all within their rows. trim_temperature (case J7 of the design review: the search at 27 C, the law measured at -20
+  On the tree of 6a77d14 (extracted core, schematic vga_ctrl, vga_dcoc and vga_bias), the benches that search ran at
+  tt with -20 and 85 C (``signoff sim crossings/vga_crossings.toml gain tran ctrl_decision --corner
+  tt_cold,tt_hot``): span 41.62 and 41.31 dB, maximum gain 40.30 and 39.66 dB, dB-linearity error 0.23 and 0.21 dB,
+  the gain at vctrl 1.0 V in a transient with a 1 MHz tone 40.62 and 38.59 dB, and a decision in 0.89 and 1.62 us,
+  all within their rows. trim_temperature (case J7 of the design review: the search at 27 C, the law measured at -20
   and 85 C with those codes and against a search at each temperature) ran 8 mismatch samples at tt, and every
-  operating point converged with node damping. With the codes of 27 C the span is 40.01 to 42.60 dB and the
-  maximum gain 39.26 to 41.03 dB over both ends, and a search at the temperature itself moves the span by at most
-  0.10 dB and the maximum gain by at most 0.12 dB; sample 1's span at 85 C, 40.01 dB, is the least. So trims
-  found once at 27 C hold over the temperature range in these samples. The other 22 samples were not run at the
-  temperature ends.
+  operating point converged with node damping. With the codes of 27 C the span is 40.01 to 42.60 dB and the maximum
+  gain 39.26 to 41.03 dB over both ends, and a search at the temperature itself moves the span by at most 0.10 dB
+  and the maximum gain by at most 0.12 dB; sample 1's span at 85 C, 40.01 dB, is the least. So trims found once at
+  27 C hold over the temperature range in these samples. The other 22 samples were not run at the temperature ends.
 
 Calibration operating points
   With the search in the model's reference deck (the whole VGA with the extracted core, at tt), two of its eight
