@@ -96,10 +96,11 @@ every bench of the whole VGA simulates the extracted core. Every locked row that
 tt, slow_cold and fast_hot: span 40.8 to 42.0 dB, maximum gain 39.7 to 40.5 dB, 0.17 to 0.28 dB of dB-linearity
 error, bandwidth 20.6 to 25.1 MHz, a high-pass corner of 1.95 to 2.19 kHz and a worst offset of 9.5 mV in 30
 samples (the run of 6a77d14). Before the trims the law also held at the temperature ends at typical process and
-at every crossing of the specification's ranges (design notes, Crossings). With the trims, gain, tran and
-ctrl_decision hold their rows at tt at -20 and 85 C, and trims found at 27 C keep the span within 0.10 dB of a
-search at either temperature end in 8 mismatch samples (trim_temperature); at the crossings ctrl_trim misses its
-1 LSB row at 85 C and 1.08 V (3.6 and 4.8 LSB), which signoff/pending lists (row trim_crossings, design notes,
+at every crossing of the specification's ranges (design notes, Crossings). With the trims (signoff sim on the
+tree of 6a77d14, extracted core with the schematic vga_ctrl, vga_dcoc and vga_bias), gain, tran and ctrl_decision
+hold their rows at tt at -20 and 85 C, and trims found at 27 C keep the span within 0.10 dB of a search at either
+temperature end in 8 mismatch samples (trim_temperature); at the crossings ctrl_trim (schematic vga_ctrl and
+vga_bias) misses its 1 LSB row at 85 C and 1.08 V (3.6 and 4.8 LSB), which signoff/pending lists (row trim_crossings, design notes,
 Trims at the temperature ends). The tail units, their diodes and every copy are one unit sized
 for matching, and the vcmo references are resized, which brings the sigma of the chain's gain to 0.89, 0.77 and
 0.90 dB at vctrl 0.2, 0.6 and 1.0 V (`make mismatch-groups`, schematic) and meets the dB-linearity row in every mismatch
